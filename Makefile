@@ -1,0 +1,46 @@
+BLOCK := log_lowpass
+PYTHON := python3.11
+VENV := .venv
+LANEXP := $(VENV)/bin/lanexp
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: run test venv netlist layout gds characterise unit signoff pending clean
+
+run: venv netlist gds characterise
+
+test: venv netlist gds unit signoff pending
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+netlist: venv
+	$(LANEXP) netlist $(BLOCK)
+
+layout: venv
+	$(LANEXP) layout $(BLOCK)
+
+gds: layout
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(BLOCK).tcl < /dev/null > build/gds/$(BLOCK).magic.log 2>&1 \
+		|| { tail -40 build/gds/$(BLOCK).magic.log; exit 1; }
+	test -s build/gds/$(BLOCK).gds
+
+characterise: venv
+	$(LANEXP) characterise $(BLOCK)
+
+unit: venv
+	$(VENV)/bin/pytest -q
+
+signoff:
+	signoff run signoff/$(BLOCK).toml
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

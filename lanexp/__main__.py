@@ -1,0 +1,5 @@
+import sys
+
+from lanexp.cli import main
+
+sys.exit(main())
