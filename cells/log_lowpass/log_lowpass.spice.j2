@@ -2,7 +2,7 @@
 .subckt log_lowpass vdd vss ibias inp inn out
 
 * compressors, one per input and one for the output bias, which also
-* biases the expander cascode
+* biases the nfet cascodes
 xm1 inp inp vss vss sky130_fd_pr__nfet_g5v0d10v5 {{ size.m1 }}
 xm2 inn inn vss vss sky130_fd_pr__nfet_g5v0d10v5 {{ size.m2 }}
 xm8 e e vss vss sky130_fd_pr__nfet_g5v0d10v5 {{ size.m8 }}
@@ -11,13 +11,12 @@ xm8d e_high e_high e vss sky130_fd_pr__nfet_g5v0d10v5 {{ size.m8d }}
 * integrating devices on the common source s
 xm3 p3_low inp s vss sky130_fd_pr__nfet_g5v0d10v5 {{ size.m3 }}
 xm9 p3_low e s vss sky130_fd_pr__nfet_g5v0d10v5 {{ size.m9 }}
-xm3c p3 nd p3_low vss sky130_fd_pr__nfet_g5v0d10v5 {{ size.m3c }}
-xm4 x_low inn s vss sky130_fd_pr__nfet_g5v0d10v5 {{ size.m4 }}
-xm4c x nd x_low vss sky130_fd_pr__nfet_g5v0d10v5 {{ size.m4c }}
+xm3c p3 e_high p3_low vss sky130_fd_pr__nfet_g5v0d10v5 {{ size.m3c }}
+xm4 x inn s vss sky130_fd_pr__nfet_g5v0d10v5 {{ size.m4 }}
 
 * level shifter and expander, each under an nfet cascode
 xm5 d5_low x s vss sky130_fd_pr__nfet_g5v0d10v5 {{ size.m5 }}
-xm5c d5 nd d5_low vss sky130_fd_pr__nfet_g5v0d10v5 {{ size.m5c }}
+xm5c d5 e_high d5_low vss sky130_fd_pr__nfet_g5v0d10v5 {{ size.m5c }}
 xm6 out_low x vss vss sky130_fd_pr__nfet_g5v0d10v5 {{ size.m6 }}
 xm6c out e_high out_low vss sky130_fd_pr__nfet_g5v0d10v5 {{ size.m6c }}
 
@@ -25,7 +24,7 @@ xm6c out e_high out_low vss sky130_fd_pr__nfet_g5v0d10v5 {{ size.m6c }}
 xm7 s d5 vss vss sky130_fd_pr__nfet_g5v0d10v5 {{ size.m7 }}
 xpk vdd d5 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 {{ size.pk }}
 
-* damping sink on x, its diode, which also biases the nfet cascodes
+* damping sink on x and its diode
 xnd nd nd vss vss sky130_fd_pr__nfet_g5v0d10v5 {{ size.nd }}
 xmd x nd vss vss sky130_fd_pr__nfet_g5v0d10v5 {{ size.md }}
 
