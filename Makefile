@@ -4,11 +4,11 @@ VENV := .venv
 LANEXP := $(VENV)/bin/lanexp
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: run test venv netlist layout gds characterise unit signoff pending clean
+.PHONY: run test venv netlist layout generated gds characterise unit signoff pending clean
 
 run: venv netlist gds characterise
 
-test: venv netlist gds unit signoff pending
+test: venv generated gds unit signoff pending
 
 venv: $(VENV)/.installed
 
@@ -22,6 +22,14 @@ netlist: venv
 
 layout: venv
 	$(LANEXP) layout $(BLOCK)
+
+# the committed netlist and layout script must be what the sources make
+generated: venv
+	mkdir -p build/generated
+	$(LANEXP) netlist $(BLOCK) --output build/generated/$(BLOCK).spice
+	$(LANEXP) layout $(BLOCK) --output build/generated/$(BLOCK).tcl
+	diff -u cells/$(BLOCK)/$(BLOCK).spice build/generated/$(BLOCK).spice
+	diff -u layout/$(BLOCK).tcl build/generated/$(BLOCK).tcl
 
 gds: layout
 	mkdir -p build/gds

@@ -1,4 +1,6 @@
 log_lowpass ac response at I0 = 5 uA
+* KLU solves the extracted netlist several times faster than the default solver
+.options klu
 .param i0 = 5u
 .param icm = {0.5*i0}
 

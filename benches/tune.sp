@@ -1,4 +1,6 @@
 log_lowpass tuning and supply over I0 = 0.5, 1, 2 and 5 uA
+* KLU solves the extracted netlist several times faster than the default solver
+.options klu
 .param i0 = 5u
 
 vdd vdd 0 {vdd}

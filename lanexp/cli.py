@@ -12,6 +12,9 @@ CHARACTERISATION = ("tt", 27, 3.3)
 BENCH_FIGURES = {
     "ac": ("fc_hz", "gain_db"),
     "tune": ("prop_err_pct", "supply_ratio_max", "supply_with_inputs_ratio_max"),
+    # device probes, which work on the schematic only
+    "review/mirrors": ("output_bias_ratio", "level_shifter_ratio", "sink_diode_ratio", "cascode_bias_ratio",
+                       "mirror_ratio"),
 }
 # a guard against a hung ngspice only, as either bench takes seconds
 RUN_LIMIT_SECONDS = 300

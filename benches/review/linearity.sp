@@ -1,4 +1,6 @@
 log_lowpass static transfer and THD at fc/10 for three amplitudes
+* KLU solves the extracted netlist several times faster than the default solver
+.options klu
 .param i0 = 5u
 .param amplitude = 0
 .param frequency = 115k
@@ -15,13 +17,11 @@ bdiffn vdrive inn i = -0.5 * v(sweep)
 xdut vdd 0 ibias inp inn out log_lowpass
 
 .control
-* static transfer, the sweep voltage stands for the differential current in uA
+* static transfer, one volt of sweep is one ampere of differential input
 dc vsweep -4.5e-6 4.5e-6 0.25e-6
 wrdata static_transfer.txt -i(vout)
 
-* transients of eight periods, THD from the last one
-alter bdiff i = 0
-alter bdiffn i = 0
+* transients of eight periods with the sweep back at zero, THD from the last one
 set fourgridsize = 2048
 option reltol = 1e-5
 foreach peak 2.5e-6 3.5e-6 4.5e-6

@@ -1,4 +1,6 @@
 log_lowpass pfet outputs over their references at rest
+* KLU solves the extracted netlist several times faster than the default solver
+.options klu
 .param i0 = 5u
 
 vdd vdd 0 {vdd}

@@ -1,0 +1,53 @@
+# Lanexp
+
+Lanexp sizes companding current-mode front ends on the SKY130 3.3 V devices
+(`sky130_fd_pr__nfet_g5v0d10v5`, `sky130_fd_pr__pfet_g5v0d10v5` and
+`sky130_fd_pr__cap_mim_m3_1`) and carries each block through layout, DRC, LVS,
+extraction and sign-off. The first block is `log_lowpass`, a differential-input
+first-order log-domain low-pass filter in subthreshold MOS. Its design is in
+doc/log_lowpass.rst and the project's review table in doc/design_review.rst.
+
+## Use
+
+Two commands set everything up.
+
+| command | what it does |
+|---|---|
+| `make run` | installs the Python package into `.venv`, renders the netlist and the layout script of `log_lowpass`, builds its GDS and prints its characterisation at tt, 27 C and 3.3 V |
+| `make test` | builds every netlist and layout from source, runs the unit tests and `signoff run` on every block, and prints signoff/pending |
+
+`.ci/run` installs what the tests use and calls `make test`.
+
+## Tools
+
+The project needs these tools on the machine. Python packages are installed by
+`make` into `.venv`.
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, RC extraction and the benches on the extracted netlist |
+| Magic 8.3 | draws the layout from the generated Tcl |
+| ngspice 45 | the benches and `lanexp characterise` |
+| KLayout's Python (`$PYTHON_EXE`) | the guard-ring rule |
+| sky130A under `$PDK_ROOT` | models, Magic technology and the sign-off decks |
+| Python 3.11 | the `lanexp` package |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line
+of `SIGNOFF OPEN` means that every item that failed is listed in
+signoff/pending, a row each with its reason.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `lanexp/` | the sizing tool: sizing file reader, netlist renderer, layout generator and ngspice runner |
+| `cells/log_lowpass/` | the Jinja2 template, the sizing and the rendered netlist |
+| `layout/` | the generated Magic Tcl |
+| `benches/` | the sign-off benches, and `review/` for the runs of the review table |
+| `rules/` | the project's own layout rules, run with KLayout's Python |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design notes and the review table |
+| `tests/` | unit tests, own cases in `cases/`, planted faults in `faults/` |
+
+Generated files carry the command that made them in their first line and are
+made again, and compared, by `make test`.
