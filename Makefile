@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 run: venv netlist gds characterise
 
-test: venv generated gds unit signoff pending
+test: venv generated gds unit signoff
 
 venv: $(VENV)/.installed
 
@@ -43,8 +43,9 @@ characterise: venv
 unit: venv
 	$(VENV)/bin/pytest -q
 
+# the pending list is printed whatever the verdict
 signoff:
-	signoff run signoff/$(BLOCK).toml
+	signoff run signoff/$(BLOCK).toml; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 pending:
 	@echo "signoff/pending:"

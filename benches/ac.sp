@@ -13,7 +13,7 @@ iinn vdrive inn dc {icm} ac 0.5 180
 xdut vdd 0 ibias inp inn out log_lowpass
 
 .control
-ac dec 100 100 100meg
+ac dec 50 1k 10meg
 let gain = -i(vout)
 meas ac gain_db find vdb(gain) at=1k
 let drop = vdb(gain) - gain_db + 3

@@ -31,7 +31,7 @@ foreach value $bias
   set input_ratios = ( $input_ratios $&input_ratio )
 
   * cut-off over bias
-  ac dec 50 100 100meg
+  ac dec 50 1k 10meg
   let gain = -i(vout)
   meas ac gain_1k find vdb(gain) at=1k
   let drop = vdb(gain) - gain_1k + 3

@@ -70,11 +70,10 @@ The scale factors follow from the widths and the pfet ratios.
 * I_B = I0 from PB through M8D and M8, so the output rests at I0.
 
 The sky130 weak-inversion model gives a gate slope of 1/(n U_T) and a
-source slope of 1/(1.5 U_T), not 1/U_T. An operating-point run of the
-schematic at tt, 27 C and 3.3 V (``build/scratch`` probe of gm/I_D and
-g_s/I_D) gave I_D/g_m = 55.4 mV for M3, M4, M5 and M9 (n = 2.14) and
-54.2 mV for M6 at 5 uA (n = 2.10), and I_D/g_s = 38.9 mV = 1.50 U_T for
-all four devices on S. The loop algebra is unchanged, because the source
+source slope of 1/(1.5 U_T), not 1/U_T. The review run of
+``benches/review/slopes.sp`` on the schematic at tt, 27 C and 3.3 V gave
+I_D/g_m = 55.4 mV for M3 and M5 (n = 2.14) and 54.2 mV for M6 at 5 uA
+(n = 2.10), and I_D/g_s = 38.9 mV = 1.50 U_T for M3 and M5. The loop algebra is unchanged, because the source
 slope cancels between M5 and the integrating devices, but node S sits at
 
     V_S = 1.5 U_T ln(R i_out / I0)
@@ -93,13 +92,16 @@ reference PR                                   I0
 source PB of I_B                               I0
 source P5 of M5                                I0/4
 source PD of the sink diode                    I0/4
-mirror diode PM and output PO, 2 (I_CM + I_B)/R x a     0.75 I0
+mirror PM and PO, 2 a (I_CM + I_B) / R         0.75 I0
 cascode bias PN and PC                         I0/4
 total from the VDD supply                      3.5 I0
 with the input bias 2 I_CM                     4.5 I0
 =============================================  ==========
 
-The output current is drawn from the out source and is not counted.
+The output current is drawn from the out source and is not counted. The
+sign-off run below gives 3.46 to 3.57 I0, a little above the hand figure,
+partly because the plain source PN runs 4 to 7 % high
+(``benches/review/mirrors.sp``).
 
 Cut-off frequency
 -----------------
@@ -111,11 +113,10 @@ and of M4 out of X then change by the net conductance
     G = k I0 / (n U_T)
 
 with n that of M5, so G = 1.25 uA / 55.4 mV = 22.6 uS. An AC current
-driven into X in the schematic at tt, 27 C and 3.3 V (the ``zx`` probe)
-gave 22.4 uS at 1 kHz. The capacitance on X is the MIM array
-(4 x 24 x 23.5 um2 at 2.0 fF/um2, 4.51 pF) with the gates of M5 and M6 and
-the drains on X, 6.15 pF in all from the same probe at 10 MHz. Alone, this
-would put the pole at G/(2 pi C) = 0.58 MHz.
+driven into X in the same run gave 22.4 uS at 1 kHz. The capacitance on X
+is the MIM array (4 x 24 x 23.5 um2 at 2.0 fF/um2, 4.51 pF) with the gates
+of M5 and M6 and the drains on X, 6.15 pF in all from the same run at
+10 MHz. Alone, this would put the pole at G/(2 pi C) = 0.58 MHz.
 
 The level-shifter loop, however, crosses unity at 1.0 to 2.1 MHz over the
 corners (``benches/review/loop_gain.sp``), which is close to f_c. Above its
@@ -125,13 +126,14 @@ zero at the loop's unity-gain frequency. A model with a one-pole loop,
 
     H(s) = (1 + s/w_u) / (1 + (s/w_p)(1 + s/w_u))
 
-with w_p = G/C and w_u the loop's unity-gain frequency, gives -3 dB at
-0.95 to 1.08 MHz against 1.20 MHz simulated on the schematic. The roll-off
-above f_c is steeper than first order (-8.8 dB at 2 MHz, simulated). The
-MIM array was therefore centred by simulation and not by the first-order
-formula. Both poles scale with I0/(U_T C) in the same way, so the
-tracking over I0 and temperature holds. This is finding R12 of
-doc/design_review.rst.
+with w_p = G/C and w_u the loop's unity-gain frequency, puts -3 dB at
+0.95 to 1.08 MHz for C of 6.15 and 5.6 pF and w_u/2 pi of 1.67 MHz,
+against 1.20 MHz from ``lanexp characterise`` on the schematic. The
+roll-off above f_c is steeper than first order. The MIM array was
+therefore centred by simulation and not by the first-order formula. Both
+poles scale with I0, so the tracking over I0 holds. Over temperature they
+do not move together, and the slow loop narrows the spread of f_c. This is
+finding R12 of doc/design_review.rst.
 
 The target is the architecture's 1.061 to 1.243 MHz at tt, 27 C and 3.3 V
 on the extracted netlist, which leaves room for the 1.708 ratio of U_T
@@ -145,9 +147,11 @@ The DC gain is
     i_out / (i_inp - i_inn) = a (W6/W5)(I_5/I_MD) = 2.5 x 0.4 x 1 = 1
 
 and depends on ratios of matched devices only. Its mismatch spread comes
-from every device of the translinear loops. Each adds about 1.5 % of
-current-ratio sigma at its area, so the Monte Carlo row needs larger loop
-devices, which is left to the optimiser.
+from every device of the translinear loops. The Monte Carlo run of R6
+gave a sigma of 0.42 dB (4.9 %) at -40 C, about what a dozen loop devices
+of 1.5 % current-ratio sigma each give in root sum of squares. The Monte
+Carlo row therefore needs larger loop devices, which is left to the
+optimiser.
 
 Level-shifter loop
 ------------------
@@ -157,9 +161,11 @@ pole is at D5 and its second pole at S, where the sources of M3, M4, M5
 and M9 (1500 um of width) load about 96 uS of source conductance.
 PK, a pfet of 480 um2 with its gate on D5 and the rest on vdd, is the
 compensation capacitor. With PK the phase margin is at least 60 degrees
-at every corner (see R1 in doc/design_review.rst). Without it, a loop-gain
-run of the schematic at tt, 27 C, 3.3 V and i_out = 0.35 I0 stayed above
-unity up to 1 GHz, so the loop is not shown stable. PK also sets the
+at every corner (see R1 in doc/design_review.rst). Without it, the loop
+gain of a copy of the schematic with PK removed, run through
+``benches/review/run.py --netlist --open-loop`` at tt, 27 C, 3.3 V and
+i_out = 0.35 I0, stayed above unity up to 1 GHz, so the loop is not shown
+stable. PK also sets the
 loop's bandwidth, and with it the second pole of the filter described
 above.
 
@@ -202,3 +208,27 @@ grid centre. PN, PC and PK are single groups of their own. The MIM
 capacitor is four equal units with their top plates on X. The ports are
 labelled on metal 3 at the block edge. The guard ring is checked by
 ``rules/guard_ring.py``.
+
+Results
+-------
+
+Worst figures of ``signoff run signoff/log_lowpass.toml`` on the extracted
+netlist over the five transistor corners, -40, 27 and 125 C, and 3.0 and
+3.6 V. The whole run took 895 s on two cores.
+
+==================  ==========  ============================  ========
+row                 worst       where                         status
+==================  ==========  ============================  ========
+fc_at_5u            0.832 MHz   sf, 125 C, 3.0 V              met
+fc_at_5u, highest   1.549 MHz   over the same points          met
+fc_tracking         13.8 %      sf, 125 C, 3.0 V              met
+gain                0.352 dB    ss, 125 C, 3.6 V              met
+gain_monte_carlo    -1.196 dB   tt, -40 C, mean - 3 sigma     missed
+supply              3.572 I0    sf, -40 C, 3.6 V              met
+==================  ==========  ============================  ========
+
+At tt, 27 C and 3.3 V the extracted f_c is 1.165 MHz (``signoff sim
+signoff/log_lowpass.toml ac --corner tt --at temp=27 --at vdd=3.3``),
+inside the 1.061 to 1.243 MHz centring window. The layout is
+28 973 um2. The rows still open, with their reasons, are in
+signoff/pending.

@@ -105,18 +105,13 @@ def test_structure_check_finds_planted_fault(old, new):
     assert structure_faults(text.replace(old, new), 4) != []
 
 
-def test_undefined_template_field(tmp_path):
-    template = tmp_path / "undefined.spice.j2"
-    template.write_text(TEMPLATE.read_text().replace("{{ size.m7 }}", "{{ size.m7 }} {{ drain_area }}"))
-    with pytest.raises(SizingError) as caught:
-        netlist.render(template, sizing.load(SIZING), "* test")
-    assert caught.value.path == template
-    assert str(template) in str(caught.value)
-
-
-def test_template_syntax_error(tmp_path):
-    template = tmp_path / "syntax.spice.j2"
-    template.write_text(TEMPLATE.read_text().replace("{% endfor -%}", ""))
+@pytest.mark.parametrize("old, new", [
+    ("{{ size.m7 }}", "{{ size.m7 }} {{ drain_area }}"),
+    ("{% endfor -%}", ""),
+], ids=["undefined field", "syntax error"])
+def test_broken_template(tmp_path, old, new):
+    template = tmp_path / "broken.spice.j2"
+    template.write_text(TEMPLATE.read_text().replace(old, new))
     with pytest.raises(SizingError) as caught:
         netlist.render(template, sizing.load(SIZING), "* test")
     assert caught.value.path == template

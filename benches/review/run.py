@@ -12,12 +12,12 @@ NETLIST = ROOT / "cells" / "log_lowpass" / "log_lowpass.spice"
 SECONDS = 600
 
 
-def broken_netlist(folder):
+def broken_netlist(netlist, folder):
     """The cell with the level-shifter loop opened at the gate of M7 by a zero-volt AC source."""
-    text = NETLIST.read_text()
+    text = Path(netlist).read_text()
     gate = "xm7 s d5 vss vss"
     if text.count(gate) != 1 or text.count(".ends log_lowpass") != 1:
-        sys.exit(f"run.py: {NETLIST} has no single {gate!r} to open")
+        sys.exit(f"run.py: {netlist} has no single {gate!r} to open")
     text = text.replace(gate, "xm7 s d5_loop vss vss")
     text = text.replace(".ends log_lowpass", "vloop d5_loop d5 dc 0 ac 1\n.ends log_lowpass")
     path = folder / "log_lowpass_open.spice"
@@ -26,16 +26,21 @@ def broken_netlist(folder):
 
 
 def static_harmonics(path, amplitudes):
-    """HD2 and HD3 in % from a cubic fit of i_out against the differential input."""
-    data = numpy.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] < 2 or len(data) < 8:
-        sys.exit(f"run.py: {path} holds no sweep")
-    c0, c1, c2, c3 = numpy.polynomial.polynomial.polyfit(data[:, 0], data[:, 1], 3)
-    for amplitude in amplitudes:
-        hd2 = 100 * abs(c2) * amplitude / (2 * abs(c1))
-        hd3 = 100 * abs(c3) * amplitude ** 2 / (4 * abs(c1))
-        print(f"static fit at {amplitude * 1e6:.2f} uA peak: hd2 = {hd2:.3f} %, hd3 = {hd3:.3f} %")
-    print(f"static fit: offset = {c0 * 1e6:.3f} uA, slope = {c1:.4f}")
+    """HD2 and HD3 in % at each peak amplitude, from a cubic fit of i_out against the input."""
+    try:
+        data = numpy.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ValueError(f"{path}: {error}") from None
+    if data.shape[1] < 2 or len(data) < 8 or not numpy.all(numpy.isfinite(data[:, :2])):
+        raise ValueError(f"{path} holds no usable sweep")
+    offset, slope, square, cube = numpy.polynomial.polynomial.polyfit(data[:, 0], data[:, 1], 3)
+    if slope == 0:
+        raise ValueError(f"{path}: the output does not follow the input")
+    harmonics = [(amplitude,
+                  100 * abs(square) * amplitude / (2 * abs(slope)),
+                  100 * abs(cube) * amplitude ** 2 / (4 * abs(slope)))
+                 for amplitude in amplitudes]
+    return harmonics, offset, slope
 
 
 def main():
@@ -45,10 +50,11 @@ def main():
     parser.add_argument("temp", type=float)
     parser.add_argument("vdd", type=float)
     parser.add_argument("--open-loop", action="store_true", help="open the level-shifter loop at M7")
+    parser.add_argument("--netlist", type=Path, default=NETLIST, help="a variant of the cell's netlist")
     arguments = parser.parse_args()
 
     folder = spice.new_folder(arguments.bench.stem, ROOT / spice.RUNS)
-    netlist = broken_netlist(folder) if arguments.open_loop else NETLIST
+    netlist = broken_netlist(arguments.netlist, folder) if arguments.open_loop else arguments.netlist
     deck = spice.prepare_bench(arguments.bench, netlist, arguments.corner, arguments.temp, arguments.vdd)
     try:
         spice.run_deck(deck, folder, (), seconds=SECONDS, name=str(arguments.bench))
@@ -61,7 +67,13 @@ def main():
             print(line.rstrip())
     transfer = folder / "static_transfer.txt"
     if transfer.exists():
-        static_harmonics(transfer, (2.5e-6, 3.5e-6, 4.5e-6))
+        try:
+            harmonics, offset, slope = static_harmonics(transfer, (2.5e-6, 3.5e-6, 4.5e-6))
+        except ValueError as error:
+            sys.exit(f"run.py: {error}")
+        for amplitude, hd2, hd3 in harmonics:
+            print(f"static fit at {amplitude * 1e6:.2f} uA peak: hd2 = {hd2:.3f} %, hd3 = {hd3:.3f} %")
+        print(f"static fit: offset = {offset * 1e6:.3f} uA, slope = {slope:.4f}")
 
 
 if __name__ == "__main__":
