@@ -804,7 +804,7 @@ def build(sizing, netlist, row_width):
         array.draw(canvas, vias)
         array.draw_rungs(canvas, vias)
 
-    # the nfet ring is one step, so that it can be left out as a whole
+    # guard rings, and the n-well around the pfet ring
     for array in arrays:
         guard_ring(canvas, array.kind, *array.ring)
         if array.kind == "pfet":
