@@ -214,7 +214,7 @@ Results
 
 Worst figures of ``signoff run signoff/log_lowpass.toml`` on the extracted
 netlist over the five transistor corners, -40, 27 and 125 C, and 3.0 and
-3.6 V. The whole run took 895 s on two cores.
+3.6 V. The run, held to two cores with taskset, took 963 s.
 
 ==================  ==========  ============================  ========
 row                 worst       where                         status
