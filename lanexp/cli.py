@@ -16,7 +16,7 @@ BENCH_FIGURES = {
     "review/mirrors": ("output_bias_ratio", "level_shifter_ratio", "sink_diode_ratio", "cascode_bias_ratio",
                        "mirror_ratio"),
 }
-# a guard against a hung ngspice only, as either bench takes seconds
+# a guard against a hung ngspice only, as each bench takes seconds
 RUN_LIMIT_SECONDS = 300
 
 

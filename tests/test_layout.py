@@ -1,11 +1,11 @@
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 from lanexp import layout, sizing
 from lanexp.sizing import SizingError
+
+from helpers import edited_copy, lanexp
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = ROOT / "cells" / "log_lowpass"
@@ -14,17 +14,8 @@ NETLIST = CELL / "log_lowpass.spice"
 COMMITTED = ROOT / "layout" / "log_lowpass.tcl"
 
 
-def lanexp(*arguments):
-    return subprocess.run([sys.executable, "-m", "lanexp", *arguments], cwd=ROOT,
-                          capture_output=True, text=True, timeout=300)
-
-
 def edited_netlist(tmp_path, old, new):
-    text = NETLIST.read_text()
-    assert text.count(old) == 1, f"{old!r} is not found exactly once in {NETLIST}"
-    path = tmp_path / "log_lowpass.spice"
-    path.write_text(text.replace(old, new))
-    return path
+    return edited_copy(NETLIST, tmp_path / "log_lowpass.spice", old, new)
 
 
 def device_centroids(grid):

@@ -1,12 +1,12 @@
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 from lanexp import netlist, sizing
 from lanexp.sizing import SizingError
+
+from helpers import edited_copy, lanexp
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = ROOT / "cells" / "log_lowpass"
@@ -15,11 +15,6 @@ TEMPLATE = CELL / "log_lowpass.spice.j2"
 NETLIST = CELL / "log_lowpass.spice"
 CAPACITOR_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 IDEAL = set("rclveifghb")
-
-
-def lanexp(*arguments):
-    return subprocess.run([sys.executable, "-m", "lanexp", *arguments], cwd=ROOT,
-                          capture_output=True, text=True, timeout=60)
 
 
 def rendered():
@@ -139,23 +134,15 @@ def test_sizing_device_absent_from_template(tmp_path):
     assert str(SIZING) in str(caught.value)
 
 
-def test_command_refuses_bad_sizing(tmp_path):
-    bad = tmp_path / "sizing.toml"
-    bad.write_text(SIZING.read_text().replace("ratio = 10\n", "ratio = 9.99\n"))
+@pytest.mark.parametrize("option, source, old, new, field", [
+    ("--sizing", SIZING, "ratio = 10\n", "ratio = 9.99\n", "bias.ratio"),
+    ("--template", TEMPLATE, "{{ size.m7 }}", "{{ size.m77 }}", "m77"),
+], ids=["sizing", "template"])
+def test_command_refuses_bad_input(tmp_path, option, source, old, new, field):
+    bad = edited_copy(source, tmp_path / source.name, old, new)
     output = tmp_path / "out.spice"
-    result = lanexp("netlist", "log_lowpass", "--sizing", str(bad), "--output", str(output))
+    result = lanexp("netlist", "log_lowpass", option, str(bad), "--output", str(output), timeout=60)
     assert result.returncode != 0
     assert str(bad) in result.stderr
-    assert "bias.ratio" in result.stderr
-    assert list(tmp_path.iterdir()) == [bad]
-
-
-def test_command_refuses_bad_template(tmp_path):
-    bad = tmp_path / "log_lowpass.spice.j2"
-    bad.write_text(TEMPLATE.read_text().replace("{{ size.m7 }}", "{{ size.m77 }}"))
-    output = tmp_path / "out.spice"
-    result = lanexp("netlist", "log_lowpass", "--template", str(bad), "--output", str(output))
-    assert result.returncode != 0
-    assert str(bad) in result.stderr
-    assert "m77" in result.stderr
+    assert field in result.stderr
     assert list(tmp_path.iterdir()) == [bad]

@@ -5,6 +5,8 @@ import pytest
 from lanexp import sizing
 from lanexp.sizing import SizingError
 
+from helpers import edited_copy
+
 ROOT = Path(__file__).resolve().parents[1]
 COMMITTED = ROOT / "cells" / "log_lowpass" / "sizing.toml"
 CASE = ROOT / "tests" / "cases" / "sizing.toml"
@@ -18,11 +20,7 @@ DIODE = "width = 1.0\nlength = 8.0\nfingers = { pc = 1"
 
 
 def edited(tmp_path, old, new):
-    text = CASE.read_text()
-    assert text.count(old) == 1, f"{old!r} is not found exactly once in {CASE}"
-    path = tmp_path / "sizing.toml"
-    path.write_text(text.replace(old, new))
-    return path
+    return edited_copy(CASE, tmp_path / "sizing.toml", old, new)
 
 
 def assert_names(error, path, field):
