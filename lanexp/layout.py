@@ -1,6 +1,6 @@
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from lanexp.sizing import KINDS, SizingError
@@ -37,6 +37,9 @@ FIRST_CHANNEL_TRACK = 900
 ROW_ABOVE_TRACK = 500
 LINE = 400
 LINE_PITCH = 800
+
+# inner nets labelled in the top cell, so that a bench can probe them in an extracted copy whose LVS fails
+PROBE_NETS = ("x",)
 
 # taps, rings and wells
 TAP = 600
@@ -165,6 +168,7 @@ class Layout:
     sections: list
     pins: list
     warnings: list
+    probes: list = field(default_factory=list)
 
     @property
     def outline(self):
@@ -860,6 +864,7 @@ def build(sizing, netlist, row_width):
     outline = _outline(canvas.sections)
     bottom_nets = {net for f in arrays[0].all_fingers() for net in (f.gate, f.source, f.drain)} | capacitor_nets
     pins = []
+    probes = []
     canvas.section("spine")
     for net in spine_nets:
         ys = line_y[net]
@@ -872,6 +877,8 @@ def build(sizing, netlist, row_width):
             else:
                 high = outline[3]
                 pins.append((net, line_x[net], high - LINE, high))
+        elif net in PROBE_NETS:
+            probes.append((net, line_x[net], high - LINE, high))
         canvas.rect("m3", line_x[net] - LINE // 2, low, line_x[net] + LINE // 2, high)
 
     # the block's lower left corner at the origin
@@ -883,6 +890,7 @@ def build(sizing, netlist, row_width):
             rect.bottom -= bottom_edge
             rect.top -= bottom_edge
     pins = [(net, x - left, low - bottom_edge, high - bottom_edge) for net, x, low, high in pins]
+    probes = [(net, x - left, low - bottom_edge, high - bottom_edge) for net, x, low, high in probes]
     order = {net: index for index, net in enumerate(netlist.ports)}
     pins.sort(key=lambda pin: order[pin[0]])
 
@@ -902,7 +910,8 @@ def build(sizing, netlist, row_width):
             counts = ", ".join(f"{device} {count}" for device, count in sorted(_counts(block).items()))
             warnings.append(f"group {name} ({counts}) has no common-centroid arrangement, "
                             f"its centroids are up to {gap:.2f} um apart")
-    return Layout(netlist.cell, netlist.ports, blocks, rows, fingers, units, canvas.sections, pins, warnings)
+    return Layout(netlist.cell, netlist.ports, blocks, rows, fingers, units, canvas.sections, pins, warnings,
+                  probes)
 
 
 def _counts(block):
@@ -945,6 +954,11 @@ def tcl(layout, header, gds_path):
              "    paint $layer",
              "}",
              "",
+             "proc probe {name left bottom right top} {",
+             "    box values ${left}um ${bottom}um ${right}um ${top}um",
+             "    label $name c metal3",
+             "}",
+             "",
              "proc pin {name index left bottom right top} {",
              "    box values ${left}um ${bottom}um ${right}um ${top}um",
              "    label $name c metal3",
@@ -962,6 +976,10 @@ def tcl(layout, header, gds_path):
     for index, (net, x, low, high) in enumerate(layout.pins, start=1):
         lines.append(f"pin {net} {index} {_microns(x - LINE // 2)} {_microns(low)} "
                      f"{_microns(x + LINE // 2)} {_microns(high)}")
+    if layout.probes:
+        lines += ["", "# labels of inner nets that the benches probe"]
+    for net, x, low, high in layout.probes:
+        lines.append(f"probe {net} {_microns(x - LINE // 2)} {_microns(low)} {_microns(x + LINE // 2)} {_microns(high)}")
     gds_folder = str(Path(gds_path).parent)
     lines += ["",
               f"file mkdir {gds_folder}",

@@ -28,20 +28,24 @@ def write_sweep(path, values):
     return path
 
 
-def test_loop_gain_of_a_known_two_pole_loop(tmp_path):
-    netlist = run.broken_netlist(CASES / "loop_stub.spice", tmp_path)
+# T = 1000 / ((1 + jf/1 kHz)(1 + jf/f2)), with f2 lowered by the gate load in the second stub
+@pytest.mark.parametrize("case, second_pole", [
+    ("loop_stub.spice", 2e6),
+    ("loop_stub_loaded.spice", 1 / (2 * math.pi * 1e3 * (79.577e-12 + 100e-12))),
+])
+def test_loop_gain_of_a_known_two_pole_loop(tmp_path, case, second_pole):
+    netlist = run.broken_netlist(CASES / case, tmp_path)
     deck = spice.prepare_bench(LOOP_GAIN, netlist, "tt", 27, 3.3)
-    figures = spice.run_deck(deck, tmp_path, ("loop_dc_db", "unity_hz", "phase_margin"), seconds=120)
+    figures = spice.run_deck(deck, tmp_path, ("loop_dc_db_rest", "unity_hz_rest", "phase_margin_rest"), seconds=120)
 
-    # T = 1000 / ((1 + jf/1 kHz)(1 + jf/2 MHz))
     def magnitude(f):
-        return 1000 / math.hypot(1, f / 1e3) / math.hypot(1, f / 2e6) - 1
+        return 1000 / math.hypot(1, f / 1e3) / math.hypot(1, f / second_pole) - 1
 
     unity = brentq(magnitude, 1e4, 1e7)
-    margin = 180 - math.degrees(math.atan(unity / 1e3)) - math.degrees(math.atan(unity / 2e6))
-    assert figures["loop_dc_db"] == pytest.approx(60, abs=0.01)
-    assert figures["unity_hz"] == pytest.approx(unity, rel=0.01)
-    assert figures["phase_margin"] == pytest.approx(margin, abs=0.5)
+    margin = 180 - math.degrees(math.atan(unity / 1e3)) - math.degrees(math.atan(unity / second_pole))
+    assert figures["loop_dc_db_rest"] == pytest.approx(60, abs=0.01)
+    assert figures["unity_hz_rest"] == pytest.approx(unity, rel=0.01)
+    assert figures["phase_margin_rest"] == pytest.approx(margin, abs=0.5)
 
 
 def test_loop_opening_needs_the_feedback_gate(tmp_path):

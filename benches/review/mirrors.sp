@@ -15,7 +15,7 @@ xdut vdd 0 ibias inp inn out log_lowpass
 op
 let reference = -@m.xdut.xprc.msky130_fd_pr__pfet_g5v0d10v5[id]
 let output_bias_ratio = -@m.xdut.xpbc.msky130_fd_pr__pfet_g5v0d10v5[id] / reference
-let level_shifter_ratio = -4 * @m.xdut.xp5c.msky130_fd_pr__pfet_g5v0d10v5[id] / reference
+let level_shifter_ratio = -2 * @m.xdut.xp5c.msky130_fd_pr__pfet_g5v0d10v5[id] / reference
 let sink_diode_ratio = -4 * @m.xdut.xpdc.msky130_fd_pr__pfet_g5v0d10v5[id] / reference
 let cascode_bias_ratio = -8 * @m.xdut.xpn.msky130_fd_pr__pfet_g5v0d10v5[id] / reference
 let mirror_ratio = @m.xdut.xpoc.msky130_fd_pr__pfet_g5v0d10v5[id] / @m.xdut.xpmc.msky130_fd_pr__pfet_g5v0d10v5[id]

@@ -1,4 +1,5 @@
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -13,14 +14,34 @@ SECONDS = 600
 
 
 def broken_netlist(netlist, folder):
-    """The cell with the level-shifter loop opened at the gate of M7 by a zero-volt AC source."""
+    """The cell with the gate of M7 moved to net d5_loop, where the loop-gain bench injects."""
     text = Path(netlist).read_text()
     gate = "xm7 s d5 vss vss"
     if text.count(gate) != 1 or text.count(".ends log_lowpass") != 1:
         sys.exit(f"run.py: {netlist} has no single {gate!r} to open")
     text = text.replace(gate, "xm7 s d5_loop vss vss")
-    text = text.replace(".ends log_lowpass", "vloop d5_loop d5 dc 0 ac 1\n.ends log_lowpass")
     path = folder / "log_lowpass_open.spice"
+    path.write_text(text)
+    return path
+
+
+def split_netlist(netlist, folder):
+    """The cell with each device terminal on net x moved to a net of its own, x_NAME."""
+    text = Path(netlist).read_text()
+    moves = [("xm4 x inn s vss", "xm4 x_m4 inn s vss"),
+             ("xm5 d5_low x s vss", "xm5 d5_low x_m5 s vss"),
+             ("xm6 out_low x vss vss", "xm6 out_low x_m6 vss vss"),
+             ("xmd x nd vss vss", "xmd x_md nd vss vss"),
+             ("xpoc x pc po_mid vdd", "xpoc x_po pc po_mid vdd")]
+    for old, new in moves:
+        if text.count(old) != 1:
+            sys.exit(f"run.py: {netlist} has no single {old!r} to split from x")
+        text = text.replace(old, new)
+    capacitors = re.findall(r"^xc\d+ x vss ", text, re.MULTILINE)
+    if not capacitors:
+        sys.exit(f"run.py: {netlist} has no capacitor on x")
+    text = re.sub(r"^(xc\d+) x vss ", r"\1 x_mim vss ", text, flags=re.MULTILINE)
+    path = folder / "log_lowpass_split.spice"
     path.write_text(text)
     return path
 
@@ -49,12 +70,17 @@ def main():
     parser.add_argument("corner")
     parser.add_argument("temp", type=float)
     parser.add_argument("vdd", type=float)
-    parser.add_argument("--open-loop", action="store_true", help="open the level-shifter loop at M7")
+    parser.add_argument("--open-loop", action="store_true", help="move the gate of M7 to d5_loop for the loop-gain bench")
+    parser.add_argument("--split-x", action="store_true", help="give each device terminal on x a net of its own")
     parser.add_argument("--netlist", type=Path, default=NETLIST, help="a variant of the cell's netlist")
     arguments = parser.parse_args()
 
     folder = spice.new_folder(arguments.bench.stem, ROOT / spice.RUNS)
-    netlist = broken_netlist(arguments.netlist, folder) if arguments.open_loop else arguments.netlist
+    netlist = arguments.netlist
+    if arguments.open_loop:
+        netlist = broken_netlist(netlist, folder)
+    if arguments.split_x:
+        netlist = split_netlist(netlist, folder)
     deck = spice.prepare_bench(arguments.bench, netlist, arguments.corner, arguments.temp, arguments.vdd)
     try:
         spice.run_deck(deck, folder, (), seconds=SECONDS, name=str(arguments.bench))

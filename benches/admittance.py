@@ -1,0 +1,46 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+from lanexp.measure import MeasureError, plateau, read_columns
+from lanexp.spice import SpiceError, read_figures
+
+# C_X is read above ten times f_c, where the feedback currents have settled, in the
+# flattest octave. The extracted X net has series resistance that hides its
+# capacitance above about 100 MHz, so no fixed band serves.
+LOWEST_OVER_FC = 10
+SPAN = 2.0
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        log = (folder / "run.log").read_text(errors="replace")
+        figures = read_figures(log, ("fc_hz", "g_x", "c_eff"), "ac")
+        # ngspice writes frequency, then the real and imaginary parts of the capacitance
+        rows = read_columns(folder / "admittance.txt", 3)
+        if any(row[2] != 0 for row in rows):
+            raise MeasureError("admittance.txt: the capacitance has an imaginary part")
+        frequencies = [row[0] for row in rows]
+        capacitances = [row[1] for row in rows]
+        c_x, low, high, spread = plateau(frequencies, capacitances, LOWEST_OVER_FC * figures["fc_hz"], SPAN)
+    except (OSError, MeasureError, SpiceError) as error:
+        print(f"admittance.py: {error}", file=sys.stderr)
+        return 1
+    if figures["c_eff"] <= 0 or figures["g_x"] <= 0:
+        print(f"admittance.py: C_eff {figures['c_eff']:g} F and G {figures['g_x']:g} S must be positive",
+              file=sys.stderr)
+        return 1
+
+    fc_model = figures["g_x"] / (2 * math.pi * figures["c_eff"])
+    print(f"c_x = {c_x:.6g}")
+    print(f"c_x_band_low_hz = {low:.6g}")
+    print(f"c_x_spread_pct = {100 * spread:.4g}")
+    print(f"c_eff_ratio = {figures['c_eff'] / c_x:.6g}")
+    print(f"fc_model_ratio = {figures['fc_hz'] / fc_model:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
