@@ -2,13 +2,16 @@ Design review of log_lowpass
 ============================
 
 This table carries the findings R1 to R11 of the design review of the
-project plan into the first cut of ``log_lowpass``, with the run that
-covers each one and what it gave. R12 was found while sizing the first cut.
-Figures of the schematic come from ``benches/review/run.py BENCH CORNER
-TEMP VDD``, which runs a review bench with plain ngspice. Figures of the
-extracted netlist come from ``signoff run signoff/log_lowpass.toml``
-(report in ``build/signoff/log_lowpass/report.json``) or from ``signoff
-sim`` as named.
+project plan into ``log_lowpass``, with the run that covers each one and
+what it gave. R12 was found while sizing the first cut. R13 and R14 were
+found while sizing release step R1.1b, R15 to R21 by the review of its
+plan and R22 to R24 by the review of the cascode-bias branch that answers
+R14 and R16. Figures of the schematic come from ``benches/review/run.py
+BENCH CORNER TEMP VDD``, which runs a review bench with plain ngspice.
+Figures of the extracted netlist come from ``signoff run
+signoff/log_lowpass.toml`` (report in
+``build/signoff/log_lowpass/report.json``) or from ``signoff sim`` as
+named. The first cut is the netlist of commit db9a37a.
 
 Findings
 --------
@@ -26,11 +29,10 @@ Findings
      - Node S has no headroom when M5 and M6 are equal. M7 cannot sink,
        D5 rails and M5 starves at the THD trough.
      - high
-     - R = 10 with I_5 = I0/4 and W5 = 2.5 W6. PK compensates the
+     - R = 10 with I_5 = I0/2 and W5 = 5 W6. PK compensates the
        level-shifter loop.
      - ``benches/review/headroom.sp`` at ss -40 C 3.0 V and ff 125 C
-       3.6 V, ``benches/review/loop_gain.sp --open-loop`` at all 30
-       corners.
+       3.6 V, ``tests/test_level_shifter.py`` at all 30 points.
    * - R2
      - Plain pfet mirrors run 7 to 21 % high at 3.6 V and take the
        supply and gain rows out.
@@ -44,7 +46,7 @@ Findings
      - This topology's noise is several times the paper's excess of 2,
        so DR at 0.5 I0 may miss 46 dB at -40 C.
      - high
-     - Not fixed in the first cut.
+     - Not fixed yet.
      - The dr bench of release step R1.3.
    * - R4
      - The supply row could leave out the input bias current.
@@ -65,8 +67,7 @@ Findings
      - medium
      - The locked row runs at -40, 27 and 125 C. Loop devices are not yet
        sized for mismatch, which is left to the optimiser.
-     - ``signoff sim signoff/log_lowpass.toml ac --schematic --samples 40
-       --at temp=-40``.
+     - Row ``gain_monte_carlo`` in the sign-off run.
    * - R7
      - C sized with n at 0.5 uA puts f_c below the window.
      - medium
@@ -92,17 +93,108 @@ Findings
      - I_B added to M1 gives HD2 near the THD limit.
      - high
      - I_B has its own compressor M8 and integrating device M9.
-     - ``benches/review/linearity.sp`` at tt 27 C 3.3 V and ss -40 C
-       3.0 V.
+     - ``benches/review/linearity.sp`` at tt 27 C 3.3 V, ss -40 C 3.0 V
+       and ff 125 C 3.0 V.
    * - R12
-     - The level-shifter loop crosses unity at 1.0 to 2.1 MHz, close to
-       f_c. The response is second order, and the large-signal THD rises
-       where the loop slows at low instantaneous current.
+     - The feedback currents reach X late, through the level-shifter
+       loop and the PM-PO mirror. They act as a negative capacitance NC
+       on X, so that C_eff/C_X was 0.53 in the first cut and f_c 1.95
+       times G/(2 pi C_X). The delays widen the spread of f_c over
+       temperature.
+     - high
+     - Faster loop and mirror, partly. C_eff/C_X rose to 0.75 to 0.79.
+       The 0.85 of the architecture is out of reach with 60 degrees of
+       loop margin inside the supply row, after three recorded attempts
+       (see below). Left open in signoff/pending with its best figure.
+     - ``benches/review/paths.sp``, ``c_eff_ratio`` and
+       ``fc_model_ratio`` of the ac bench at all 30 points, held by
+       goals.
+   * - R13
+     - The loop-gain bench opened the loop at the gate of M7 with a
+       series source and dropped the gate load of M7 from D5. The first
+       cut's margin was 50.0 degrees at ss, -40 C, not the 60.4 reported.
+     - high
+     - The bench injects by the double-injection method at the gate of
+       M7 with the gate kept on the loop.
+     - ``benches/review/loop_gain.sp``, checked against a stub with a gate load in
+       ``tests/test_review.py``.
+   * - R14
+     - With M8D stacked on M8 in the path of I_B, PB and PBC run out of
+       headroom at 2.0 V. In the sizing of commit b0d1a3c, at ss, -40 C
+       and 2.0 V, I_B fell to 0.19 I0,
+       V_S to 19 mV with M7 in triode, and f_c rose to 1.823 MHz,
+       above the 1.6 MHz goal.
+     - high
+     - The cascode bias is a branch of its own, PE with PEC into M8D
+       and M8R, at I0/16. I_B flows from PB into M8 alone.
+     - Goal ``fc_at_2v0`` in the sign-off run.
+   * - R15
+     - The f_c spread over the 30 points is 1.85 against the 1.81 that
+       5 % margins at both ends of the 0.8 to 1.6 MHz window allow, so
+       no centring keeps 5 % at both ends.
      - medium
-     - None in the first cut, because a faster loop widens the f_c spread
-       over temperature beyond the window (see below). The optimiser of
-       release step R1.4 carries the loop's unity-gain frequency.
-     - ``benches/review/loop_gain.sp``, ``benches/review/linearity.sp``.
+     - None. Centred at 1.15 MHz, the margin at the low end is
+       the smaller one. Listed in signoff/pending.
+     - Rows ``fc_at_5u`` in the sign-off run.
+   * - R16
+     - The plan with M8D at L = 0.5 um still let I_B collapse at 2.0 V
+       and -40 C (0.53 I0 at fs), and cut off a 0.35 I0 output there.
+     - high
+     - The cascode-bias branch of R14.
+     - Goals ``fc_at_2v0`` and ``gain_at_2v0`` in the sign-off run.
+   * - R17
+     - M8D at L = 0.5 um lowers the loop margin to 58.1 degrees.
+     - medium
+     - Not built. M8D and M8R are at L = 1 um.
+     - ``tests/test_level_shifter.py``.
+   * - R18
+     - M5 leaves saturation at sf, 125 C and I0 = 0.5 uA.
+     - medium
+     - None. With the branch, V_DS of M5 is 185 mV at rest and 153 mV
+       (4.5 U_T) at 1.65 I0 at sf, 125 C, 3.0 V and 0.5 uA, which
+       costs about 1 % of current.
+     - ``benches/review/headroom.sp`` with I0 = 0.5 uA.
+   * - R19
+     - The plan's variant tracked I0 to 26 to 30 % at sf, 125 C.
+     - high
+     - The variant was not built. The present sizing tracks within the
+       row.
+     - Row ``fc_tracking`` in the sign-off run.
+   * - R20
+     - The static output rose with the supply, from 1.020 to 1.077 I0
+       between 3.0 and 3.6 V at sf, 27 C, through PMC and POC at
+       L = 0.5 um.
+     - medium
+     - PMC and POC at L = 1 um give 1.0047 to 1.0059 I0.
+     - ``benches/review/mirrors.sp``, ``tests/test_mirrors.py``.
+   * - R21
+     - The shorter PM-PO mirror has 13.9 % of current sigma, so the
+       3 sigma gain spread on the schematic is 3.06 dB, against 1.35 dB
+       in the first cut.
+     - high
+     - Not fixed. The Monte Carlo constraint of release step R1.4
+       sizes the mirror. Listed in signoff/pending.
+     - Row ``gain_monte_carlo`` in the sign-off run.
+   * - R22
+     - A plain PE of W/L = 2/8 ran 78 % high at I0 = 0.5 uA.
+     - medium
+     - PE at W/L = 4/16, cascoded by PEC from PC.
+     - ``tests/test_mirrors.py``, the branch within 5 % of I0/16 at ff
+       125 C 3.6 V and ss -40 C 3.0 V.
+   * - R23
+     - The gates of the nfet cascodes couple D5 and X to E_HIGH, mostly
+       through C_gs of M6C. The loop margin at 0.35 I0 and -40 C fell to
+       59.67 degrees.
+     - high
+     - CE, 1.1 pF of nfet gate on E_HIGH.
+     - ``tests/test_level_shifter.py``, worst 60.39 degrees.
+   * - R24
+     - The same coupling raised f_c by 1.1 to 1.6 % and moved
+       ``fc_model_ratio``.
+     - low
+     - CE and the cascoded PE of R22.
+     - Rows ``fc_at_5u`` and goal ``fc_model_ratio`` in the sign-off
+       run.
 
 Results
 -------
@@ -112,30 +204,27 @@ R1, headroom
 
 ``headroom.sp`` prints the operating point at rest and at static inputs
 that give i_out of 0.35 I0 and 1.65 I0. The review asks for I_5 within
-1 % of its source P5 (I0/4) and V(D5) below 2.2 V. Both hold.
+1 % of its source P5 (I0/2) and V(D5) below 2.2 V. Both hold.
 
 =========================  =========  ==========  ==========  ========
 corner                     i_out/I0   V(S) mV     V(D5) V     I_5/I0
 =========================  =========  ==========  ==========  ========
-ss, -40 C, 3.0 V, rest     1.056      71.3        0.866       0.2505
-ss, -40 C, 3.0 V, 0.35 I0  0.403      42.3        0.905       0.2505
-ss, -40 C, 3.0 V, 1.65 I0  1.728      85.9        0.853       0.2505
-ff, 125 C, 3.6 V, rest     1.019      116.8       0.538       0.2497
-ff, 125 C, 3.6 V, 0.35 I0  0.375      66.4        0.605       0.2497
-ff, 125 C, 3.6 V, 1.65 I0  1.681      141.7       0.515       0.2497
+ss, -40 C, 3.0 V, rest     1.002      69.1        0.880       0.5004
+ss, -40 C, 3.0 V, 0.35 I0  0.357      38.4        0.918       0.5004
+ss, -40 C, 3.0 V, 1.65 I0  1.659      84.0        0.869       0.5004
+ff, 125 C, 3.6 V, rest     1.019      115.8       0.559       0.5000
+ff, 125 C, 3.6 V, 0.35 I0  0.374      65.9        0.616       0.5000
+ff, 125 C, 3.6 V, 1.65 I0  1.681      140.5       0.542       0.5000
 =========================  =========  ==========  ==========  ========
 
 V(S) stays above U_T (20.1 mV at -40 C) at the low static point. I_5
-changes by less than 0.002 % between the three points. At ss and -40 C
-the output rests 5.6 % above I0, which is not a row but eats into the
-class-A limit of the dr bench.
+changes by less than 0.002 % between the three points.
 
-``loop_gain.sp`` opens the level-shifter loop at the gate of M7 with a
-series AC source and prints the loop gain at the same three points. Over
-the five transistor corners, -40, 27 and 125 C and 3.0 and 3.6 V, the
-unity-gain frequency lies between 0.98 and 2.15 MHz and the smallest
-phase margin is 60.4 degrees, at ss, -40 C, 3.6 V and 1.65 I0. The low
-frequency loop gain is about 98 dB.
+``loop_gain.sp`` injects at the gate of M7 and prints the loop gain at
+the same three points. ``tests/test_level_shifter.py`` runs it at the
+five transistor corners, -40, 27 and 125 C and 3.0 and 3.6 V. The
+unity-gain frequency lies between about 1.5 and 3.4 MHz and the smallest
+phase margin is 60.39 degrees, at sf, -40 C, 3.6 V and 0.35 I0.
 
 R2, pfet mirrors
 ~~~~~~~~~~~~~~~~
@@ -145,10 +234,11 @@ Each pfet output over its reference at rest.
 =====================  ================  ================
 output                 ff, 125 C, 3.6 V  tt, -40 C, 3.6 V
 =====================  ================  ================
-PB, output bias        1.0003            1.0001
-P5, level shifter      0.9989            1.0005
+PB, output bias        1.0004            1.0005
+P5, level shifter      0.9999            1.0005
 PD, sink diode         0.9988            1.0004
-PO over PM, mirror     1.0005            1.0005
+PO over PM, mirror     1.0023            1.0015
+PE, nfet cascode bias  0.9881            0.9943
 PN, plain, cascode     1.043             1.065
 =====================  ================  ================
 
@@ -156,74 +246,132 @@ R2, R4, R5, R7 and R10 in the sign-off run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Figures of the extracted netlist from ``signoff run
-signoff/log_lowpass.toml`` on this sizing.
+signoff/log_lowpass.toml`` on the present sizing.
 
 =====================================  ==========================  ============
 figure                                 where                       value
 =====================================  ==========================  ============
-ac f_c (R2)                            ff, 125 C, 3.6 V            0.837 MHz
-ac gain (R2)                           ff, 125 C, 3.6 V            0.049 dB
-tune supply ratio (R2)                 ff, 125 C, 3.6 V            3.535
-tune supply ratio (R2)                 tt, -40 C, 3.6 V            3.568
-tune prop_err (R2)                     ff, 125 C, 3.6 V            11.2 %
-tune prop_err (R2)                     tt, -40 C, 3.6 V            2.8 %
-largest supply ratio (R4)              sf, -40 C, 3.6 V            3.572
-largest supply ratio with inputs (R4)  sf, -40 C, 3.6 V            4.572
-f_c, cap and resistors high (R5)       125 C, 3.0 V                0.750 MHz
-f_c, cap and resistors low (R5)        -40 C, 3.0 V                1.667 MHz
-ac f_c (R7)                            tt, 125 C, 3.0 V            0.846 MHz
-ac f_c (R7)                            tt, -40 C, 3.6 V            1.523 MHz
-ac gain (R10)                          tt, all six points          0.023 to 0.042 dB
+ac f_c (R2)                            ff, 125 C, 3.6 V            0.831 MHz
+ac gain (R2)                           sf, 125 C, 3.6 V, largest   0.039 dB
+largest supply ratio (R4)              sf, -40 C, 3.6 V            3.892
+largest supply ratio with inputs (R4)  sf, -40 C, 3.6 V            4.892
+f_c, cap and resistors high (R5)       125 C, 3.0 V                0.736 MHz
+f_c, cap and resistors low (R5)        -40 C, 3.6 V                1.745 MHz
+ac f_c (R7)                            sf, 125 C, 3.0 V, lowest    0.825 MHz
+ac f_c, 2.0 V (R14)                    ss, -40 C                   1.533 MHz
+C_eff/C_X (R12)                        over the 30 points          0.653 to 0.709
+f_c over G/(2 pi C_eff) (R12)          over the 30 points          1.081 to 1.103
 =====================================  ==========================  ============
 
 Both passive-corner rows are missed, as R5 expected. R7 is met with
-46 kHz to spare at the low end.
+25 kHz to spare at the low end. The gain at tt, 27 C and 3.3 V (R10) was
+-0.012 dB in ``signoff sim signoff/log_lowpass.toml ac tune --corner tt
+--at temp=27 --at vdd=3.3``.
 
 R6, Monte Carlo at -40 C
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The schematic run with 40 samples at tt and -40 C gave a mean gain of
-0.09 dB and a 3 sigma interval from -1.17 to +1.35 dB, so the row is
-missed. The sign-off run on the extracted netlist gave -1.20 to +1.14 dB
-at -40 C, -0.98 to +0.94 dB at 27 C and -0.76 to +0.78 dB at 125 C. The sigma of 0.42 dB is the root sum of squares of about a dozen
-loop devices, each near 1.5 % of current-ratio sigma at its present area.
+The sign-off run gave these 3 sigma intervals of the gain over 40
+samples at tt on the extracted netlist.
 
-R11, linearity
-~~~~~~~~~~~~~~
+===========  ====================  ====================
+temperature  first cut             present sizing
+===========  ====================  ====================
+-40 C        -1.20 to +1.14 dB     -2.51 to +2.46 dB
+27 C         -0.98 to +0.94 dB     -2.05 to +2.01 dB
+125 C        -0.76 to +0.78 dB     -1.56 to +1.59 dB
+===========  ====================  ====================
+
+The row is missed in both. The sigma at -40 C rose from 0.39 to 0.83 dB
+with the shorter PM-PO mirror, as R21 predicted.
+
+R11 and R12, linearity
+~~~~~~~~~~~~~~~~~~~~~~
 
 ``linearity.sp`` sweeps i_out against a static differential input of
-up to 0.9 I0 and fits a cubic, then runs transients at f_c/10 (115 kHz)
-and reads THD from the last of eight periods with ngspice's ``fourier``.
+up to 0.9 I0 and fits a cubic, then runs transients at 115 kHz, about
+f_c/10, and reads THD from the last of eight periods with ngspice's
+``fourier``. THD of the first cut and of the present sizing:
 
-=====================  =======  ===========  ===========  ==========
-corner                 peak     static HD2   static HD3   THD
-=====================  =======  ===========  ===========  ==========
-tt, 27 C, 3.3 V        0.5 I0   0.49 %       0.03 %       0.90 %
-tt, 27 C, 3.3 V        0.7 I0   0.68 %       0.06 %       1.59 %
-tt, 27 C, 3.3 V        0.9 I0   0.88 %       0.11 %       10.3 %
-ss, -40 C, 3.0 V       0.5 I0   0.48 %       0.05 %       0.81 %
-ss, -40 C, 3.0 V       0.7 I0   0.67 %       0.10 %       1.34 %
-ss, -40 C, 3.0 V       0.9 I0   0.86 %       0.16 %       4.14 %
-=====================  =======  ===========  ===========  ==========
+=====================  =======  ===========  ===========
+corner                 peak     first cut    present
+=====================  =======  ===========  ===========
+tt, 27 C, 3.3 V        0.5 I0   0.90 %       0.49 %
+tt, 27 C, 3.3 V        0.7 I0   1.59 %       0.84 %
+tt, 27 C, 3.3 V        0.9 I0   10.3 %       4.54 %
+ss, -40 C, 3.0 V       0.5 I0   0.81 %       0.47 %
+ss, -40 C, 3.0 V       0.7 I0   1.34 %       0.77 %
+ss, -40 C, 3.0 V       0.9 I0   4.14 %       5.25 %
+ff, 125 C, 3.0 V       0.5 I0   0.98 %       0.50 %
+ff, 125 C, 3.0 V       0.7 I0   1.79 %       0.88 %
+ff, 125 C, 3.0 V       0.9 I0   7.78 %       3.56 %
+=====================  =======  ===========  ===========
 
-The transient THD is twice the static figure at 0.5 I0 and far above it
-at 0.9 I0. At 0.5 I0 both corners are under the THD row's 1 % with
-little margin, and at both the 1 % amplitude lies below the 0.6 I0 that
-the DR row needs (R3).
+The static fit of the present sizing gives HD2 of 0.38 to 0.46 % and HD3
+of 0.07 to 0.08 % at 0.5 I0 over the three corners, so the transient THD
+at 0.5 I0 is now close to the static figure. The 1 % amplitude lies above
+0.7 I0 at all three. At 0.9 I0 the output swings to 0.1 I0 and the loop
+slows at the trough, and the THD rises steeply there.
 
-R12, level-shifter bandwidth
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+R12, order of the response
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The loop bandwidth sets a second pole of the filter, as doc/log_lowpass.rst
-explains. A trial on a copy of the netlist with PK cut from six fingers to
-two (W = 20 um), run through ``benches/review/run.py --netlist``, raised
-the loop's unity-gain frequency to 3.4 to 4.5 MHz with at least 62
-degrees of phase margin at tt 27 C 3.3 V and ss -40 C 3.6 V, and lowered
-the THD at 0.5 I0 and tt from 0.90 % to 0.72 %. But f_c from
-``benches/ac.sp`` then spread from 0.724 MHz (ff, 125 C, 3.0 V) to
-1.452 MHz (ss, -40 C, 3.6 V), a ratio of 2.00, against 0.857 to
-1.625 MHz, a ratio of 1.90, with six fingers. The 0.8 to 1.6 MHz window
-is a ratio of 2.0, so the first cut keeps six fingers.
+The delay account of doc/log_lowpass.rst splits NC into the level-shifter
+loop, G C_D5 / g_D5 = C_D5 k I0 / I_5, the extra delay of the PM-PO
+mirror and the bootstrap of the M5 gate. In the first cut the loop gave
+1.92 pF and the mirror 0.76 pF of the 2.90 pF of NC. The levers are
+C_D5 (through PK), I_5 against k I0, and the length and current density
+of the mirror.
+
+Each attempt was a copy of the netlist with the devices named changed.
+``paths.sp`` gave C_eff/C_X at 300 MHz and ``loop_gain.sp`` the smallest
+margin of the three biases at tt, 27 C, 3.3 V, ss, -40 C, 3.0 V and ff,
+125 C, 3.6 V, and for the present sizing at all 30 points.
+
+=======================================  ========================  ==========
+netlist                                  C_eff/C_X, tt / ss / ff   worst PM
+=======================================  ========================  ==========
+first cut                                0.556 / 0.526 / 0.597     50.0
+1, PK of 1 finger                        0.700 / 0.668 / 0.736     37.3
+2, as 1 with PM and PO at 8/1 and PMC    0.784 / 0.765 / 0.815     33.0
+and POC at 4/0.5
+3, as 2 with P5 of 4 fingers, M6 of 10   0.817 / 0.799 / 0.845     34.8
+and PK of 2 fingers
+present sizing, PK of 8 fingers          0.764 / 0.746 / 0.789     60.39
+=======================================  ========================  ==========
+
+f_c at tt, 27 C and 3.3 V on the schematic was 0.973 MHz for attempt 1
+and 0.837 MHz for attempt 2, as the issue that asked for R1.1b recorded.
+Attempt 3 came within reach of 0.85 only at ff and with 35 degrees of
+margin. The present sizing keeps the mirror and level shifter of
+attempt 3, halves the loop delay by I_5 = I0/2 against the first cut's
+I0/4, and buys back the margin with PK.
+
+The loop is two-pole, with D5 dominant and S at 17.5 MHz at tt. With
+60 degrees over all corners its unity gain stays near 2.6 MHz at rest,
+about a seventh of the S pole once the poles at p3_low and d5_low and the
+spread over corners are counted. NC of the present sizing is 1.28 pF,
+28 % of C_X at 20 MHz, of which the loop gives 0.92 pF, the mirror
+0.11 pF and the M5 gate 0.25 pF. For 15 % NC must fall to 0.69 pF, so
+the loop share would have to fall to about a third and its unity gain
+rise to about 7.5 MHz, beyond attempt 1, which had 37 degrees at
+5.1 MHz. Raising I_5 shortens the delay at D5 but costs supply. Doubling
+it costs I0/2 and takes the supply with inputs to 5.3 I0 by hand,
+against the goal of 5. Raising the S pole needs less width on S. M5 is
+500 of the 900 um there and cannot shrink, because W6 is at the W/L of
+100 that the architecture sets for weak inversion and W5 = 5 W6, while
+narrower integrating devices would worsen R21. R12 therefore stays open
+with 0.75 to 0.79 at the three points as its best figure.
+
+Noise
+~~~~~
+
+At a given f_c the output noise is set by the currents and the band, not
+by C, so DR follows k, which is unchanged at 1/4. The change expected is
+0 dB. ``benches/review/noise.sp`` at tt, 27 C and 3.3 V integrates the
+output noise from 10 Hz to 1.725 MHz. It gave 6.97 nA rms for the first
+cut and 7.22 nA rms for the present sizing, 0.31 dB more. The difference
+is flicker noise of the smaller mirror and compressor devices.
 
 R3, R8 and R9
 ~~~~~~~~~~~~~

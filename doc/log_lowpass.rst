@@ -6,8 +6,11 @@ log-domain low-pass filter built of subthreshold nfets on the SKY130 3.3 V
 devices. It follows the topology of Figure 2 of *Analysis of the Low Power
 Efficiency for Low Voltage Log-domain Filters* with the bipolar devices
 replaced by weak-inversion MOS, as the project architecture describes. This
-note gives the first-cut sizing and the hand calculation behind it. The
-optimiser of release step R1.4 sizes the block again.
+note gives the sizing of release step R1.1b and the hand calculation behind
+it. The first cut of release step R1.1 differed in the devices that set the
+delay of the feedback currents, and its figures are kept beside the present
+ones where they are compared. The optimiser of release step R1.4 sizes the
+block again.
 
 The netlist is rendered from ``cells/log_lowpass/log_lowpass.spice.j2`` and
 ``cells/log_lowpass/sizing.toml`` by ``lanexp netlist log_lowpass``.
@@ -28,36 +31,44 @@ out       current output      sunk from a source held at vdd/2
 Devices
 -------
 
-Every nfet is 10 um wide per finger at L = 1 um, except the sink and bias
-sink groups. Widths below are totals.
+Every nfet is 10 um wide per finger at L = 1 um, except the sink, bias
+sink, cascode-bias and decoupling groups. Widths below are totals.
 
-=======  =====================================  ======  =====  ========
-device   role                                   W um    L um   fingers
-=======  =====================================  ======  =====  ========
-M1, M2   compressors for inp and inn            100     1      10
-M8       compressor for the output bias I_B     200     1      20
-M8D      diode on M8, gives the cascode bias    80      1      8
-M3, M4   integrating devices on S               250     1      25
-M9       integrating device for I_B             500     1      50
-M5       level shifter                          500     1      50
-M6       expander                               200     1      20
-M3C      cascode of the M3 and M9 drains        30      1      3
-M5C      cascode of M5                          20      1      2
-M6C      output cascode                         80      1      8
-M7       level-shifter feedback on S            100     1      10
-MD, ND   damping sink on X and its diode        4       8      2
-NB, NC   cascode-bias mirror                    2       8      2
-PR, PRC  reference diode and its cascode        32, 64  8, 4   8
-PB, PBC  source of I_B and its cascode          32, 64  8, 4   8
-P5, P5C  source of M5 and its cascode           8, 16   8, 4   2
-PD, PDC  source of the sink diode and cascode   8, 16   8, 4   2
-PM, PMC  mirror diode of M3 and M9, cascode     32, 16  4, 2   2
-PO, POC  mirror output into X, cascode          32, 16  4, 2   2
-PN       start of the cascode bias              4       8      1
-PC       pfet cascode-bias diode                1       8      1
-PK       compensation capacitor on D5           60      8      6
-C        MIM capacitor on X, 4 units            2256    um2
-=======  =====================================  ======  =====  ========
+=======  =====================================  ======  ======  ========
+device   role                                   W um    L um    fingers
+=======  =====================================  ======  ======  ========
+M1, M2   compressors for inp and inn            40      1       4
+M8       compressor for the output bias I_B     80      1       8
+M3, M4   integrating devices on S               100     1       10
+M9       integrating device for I_B             200     1       20
+M5       level shifter                          500     1       50
+M6       expander                               100     1       10
+M3C      cascode of the M3 and M9 drains        30      1       3
+M5C      cascode of M5                          20      1       2
+M6C      output cascode                         80      1       8
+M7       level-shifter feedback on S            100     1       10
+M8D      upper diode of the cascode bias        5       1       2
+M8R      lower diode of the cascode bias        5       1       2
+CE       gate capacitor on E_HIGH               40      10      4
+MD, ND   damping sink on X and its diode        4       8       2
+NB, NC   cascode-bias mirror                    2       8       2
+PR, PRC  reference diode and its cascode        32, 64  8, 4    8
+PB, PBC  source of I_B and its cascode          32, 64  8, 4    8
+P5, P5C  source of M5 and its cascode           16, 32  8, 4    4
+PD, PDC  source of the sink diode and cascode   8, 16   8, 4    2
+PE, PEC  source of the cascode bias, cascode    4, 4    16, 4   1
+PM, PMC  mirror diode of M3 and M9, cascode     8, 8    1, 1    2
+PO, POC  mirror output into X, cascode          8, 8    1, 1    2
+PN       start of the pfet cascode bias         4       8       1
+PC       pfet cascode-bias diode                1       8       1
+PK       compensation capacitor on D5           80      8       8
+C        MIM capacitor on X, 4 units            1712    um2
+=======  =====================================  ======  ======  ========
+
+The first cut had M1 and M2 of 10 fingers, M8 of 20, M3 and M4 of 25, M9
+of 50, M6 of 20, P5 and P5C of 2, PM and PO at 32/4, PMC and POC at 16/2,
+PK of 6 fingers and a MIM array of 2256 um2. Its cascode bias was M8D,
+80/1, stacked on M8 and fed by I_B.
 
 Operating point
 ---------------
@@ -65,22 +76,22 @@ Operating point
 The scale factors follow from the widths and the pfet ratios.
 
 * a = W3/W1 = W4/W2 = W9/W8 = 2.5.
-* M5 is fed by P5 with I_5 = I0/4, so R = (W5/W6)(I0/I_5) = 2.5 x 4 = 10.
+* M5 is fed by P5 with I_5 = I0/2, so R = (W5/W6)(I0/I_5) = 5 x 2 = 10.
 * k = a/R = 1/4. The sink MD carries I_MD = I0/4 = k I0 from PD and ND.
-* I_B = I0 from PB through M8D and M8, so the output rests at I0.
+* I_B = I0 from PB into M8, so the output rests at I0.
 
 The sky130 weak-inversion model gives a gate slope of 1/(n U_T) and a
 source slope of 1/(1.5 U_T), not 1/U_T. The review run of
-``benches/review/slopes.sp`` on the schematic at tt, 27 C and 3.3 V gave
-I_D/g_m = 55.4 mV for M3 and M5 (n = 2.14) and 54.2 mV for M6 at 5 uA
-(n = 2.10), and I_D/g_s = 38.9 mV = 1.50 U_T for M3 and M5. The loop algebra is unchanged, because the source
-slope cancels between M5 and the integrating devices, but node S sits at
+``benches/review/slopes.sp`` at tt, 27 C and 3.3 V gave 54.9 mV, 55.1 mV
+and 53.3 mV of I_D/g_m for M3, M5 and M6 at 5 uA (n of 2.06 to 2.13) and
+38.9 mV = 1.50 U_T of I_D/g_s for M3 and M5. The loop algebra is unchanged,
+because the source slope cancels between M5 and the integrating devices,
+but node S sits at
 
     V_S = 1.5 U_T ln(R i_out / I0)
 
-which is 89 mV at rest and 49 mV at i_out = 0.35 I0 at 27 C. The review
-run ``benches/review/headroom.sp`` at tt, 27 C and 3.3 V printed 89.2 mV
-and 50.1 mV. At -40 C and 0.3 I0 the formula gives 33 mV, above U_T.
+which is 89 mV at rest and 49 mV at i_out = 0.35 I0 at 27 C, and 33 mV at
+-40 C and 0.3 I0, above U_T.
 
 Supply current
 --------------
@@ -90,17 +101,18 @@ branch                                         current
 =============================================  ==========
 reference PR                                   I0
 source PB of I_B                               I0
-source P5 of M5                                I0/4
+source P5 of M5                                I0/2
 source PD of the sink diode                    I0/4
 mirror PM and PO, 2 a (I_CM + I_B) / R         0.75 I0
 cascode bias PN and PC                         I0/4
-total from the VDD supply                      3.5 I0
-with the input bias 2 I_CM                     4.5 I0
+nfet cascode bias PE                           I0/16
+total from the VDD supply                      3.8125 I0
+with the input bias 2 I_CM                     4.8125 I0
 =============================================  ==========
 
 The output current is drawn from the out source and is not counted. The
-sign-off run below gives 3.46 to 3.57 I0, a little above the hand figure,
-partly because the plain source PN runs 4 to 7 % high
+sign-off run below gives a little more than the hand figure, partly
+because the plain source PN runs 4 to 7 % high
 (``benches/review/mirrors.sp``).
 
 Cut-off frequency
@@ -112,75 +124,149 @@ and of M4 out of X then change by the net conductance
 
     G = k I0 / (n U_T)
 
-with n that of M5, so G = 1.25 uA / 55.4 mV = 22.6 uS. An AC current
-driven into X in the same run gave 22.4 uS at 1 kHz. The capacitance on X
-is the MIM array (4 x 24 x 23.5 um2 at 2.0 fF/um2, 4.51 pF) with the gates
-of M5 and M6 and the drains on X, 6.15 pF in all from the same run at
-10 MHz. Alone, this would put the pole at G/(2 pi C) = 0.58 MHz.
+with n that of M5, so G = 1.25 uA / 55.1 mV = 22.7 uS. The admittance of X
+in ``benches/review/paths.sp`` at tt, 27 C and 3.3 V gave 22.56 uS at
+1 kHz. The pole is
 
-The level-shifter loop, however, crosses unity at 1.0 to 2.1 MHz over the
-corners (``benches/review/loop_gain.sp``), which is close to f_c. Above its
-bandwidth the loop no longer holds the M5 current and the conductance G
-fades, so the block is a second-order low-pass with Q of about 0.6 and a
-zero at the loop's unity-gain frequency. A model with a one-pole loop,
+    f_c = G / (2 pi C_eff)
 
-    H(s) = (1 + s/w_u) / (1 + (s/w_p)(1 + s/w_u))
+where C_eff = Im(Y_X)/w at 1 kHz is the capacitance C_X on X less the
+negative capacitance NC that the late feedback currents add. C_X is the
+MIM array (4 x 20 x 21.4 um2, 3.47 pF in the same run) with the gates of
+M5 and M6 and the drains on X, 4.63 pF at 20 MHz and 4.39 pF at 300 MHz.
+The MIM array is 75 % of it. The same run gave C_eff = 3.35 pF, which puts
+the pole at 1.07 MHz.
 
-with w_p = G/C and w_u the loop's unity-gain frequency, puts -3 dB at
-0.95 to 1.08 MHz for C of 6.15 and 5.6 pF and w_u/2 pi of 1.67 MHz,
-against 1.20 MHz from ``lanexp characterise`` on the schematic. The
-roll-off above f_c is steeper than first order. The MIM array was
-therefore centred by simulation and not by the first-order formula. Both
-poles scale with I0, so the tracking over I0 holds. Over temperature they
-do not move together, and the slow loop narrows the spread of f_c. This is
-finding R12 of doc/design_review.rst.
+A current I that reaches X with a delay tau acts as a capacitance of
+-I tau / (n U_T). The feedback currents pass the level-shifter loop, and
+the M3 and M9 currents also the PM-PO mirror, so
 
-The target is the architecture's 1.061 to 1.243 MHz at tt, 27 C and 3.3 V
-on the extracted netlist, which leaves room for the 1.708 ratio of U_T
-from -40 to 125 C inside the 0.8 to 1.6 MHz window.
+    NC = G tau_loop + G_PO (tau_PO - tau_loop) + C_boot
+
+where G_PO = 1.5 G is the conductance of the mirror output and C_boot is
+the part of the M5 gate capacitance that the source of M5 follows at low
+frequency. The loop delay is C_D5 / g_D5 at the loop's unity gain, so
+G tau_loop = C_D5 k I0 / I_5. The mirror delay is the sum of C/g at p3 and
+p3_low. The ac bench prints C_eff/C_X as ``c_eff_ratio`` and f_c over
+G/(2 pi C_eff) as ``fc_model_ratio``, and the goals of
+``signoff/log_lowpass.toml`` hold both.
+
+Delay account
+-------------
+
+``benches/review/paths.sp``, run through ``benches/review/run.py
+--split-x`` at tt, 27 C and 3.3 V, gives every device terminal on X a net
+of its own and senses the current of each path. G and NC of a path are
+the real part of its admittance at 1 kHz and the change of its
+capacitance from 1 kHz to 20 MHz, and tau is NC/G. The first cut is the
+netlist of commit db9a37a.
+
+==================================  ========================  ========================
+path                                first cut                 present sizing
+==================================  ========================  ========================
+PO, mirror output into X            33.48 uS, 3.630 pF,       33.70 uS, 1.485 pF,
+                                    108.4 ns                  44.1 ns
+M4, out of X                        -11.13 uS, -0.954 pF,     -11.17 uS, -0.455 pF,
+                                    85.7 ns                   40.8 ns
+M5 gate                             0.225 pF                  0.248 pF
+M6, MD, MIM                         below 2 fF                below 2 fF
+G of X                              22.37 uS                  22.56 uS
+C_eff at 1 kHz                      3.208 pF                  3.354 pF
+C_X at 20 MHz                       6.104 pF                  4.631 pF
+C_eff / C_X at 20 MHz               0.526                     0.724
+==================================  ========================  ========================
+
+The share of each path in NC, measured as above and by hand.
+
+==================================  =========  =========  =========  =========
+part of NC                          first cut  by hand    present    by hand
+==================================  =========  =========  =========  =========
+loop, G tau_M4                      1.92 pF    1.67 pF    0.920 pF   1.075 pF
+mirror, G_PO (tau_PO - tau_M4)      0.76 pF    0.73 pF    0.111 pF   0.124 pF
+M5 gate, C_boot                     0.225 pF   0.436 pF   0.248 pF   0.436 pF
+==================================  =========  =========  =========  =========
+
+The hand figure for the loop is C_D5 k I0 / I_5 with C_D5 from the node
+injection below. The one for the mirror is G_PO (C_p3/g_p3 +
+C_p3_low/g_p3_low). The one for M5 is C_gs5 g_m5/g_s5 with the 0.617 pF
+of C_gs5 that the model gives, which overstates the measured share.
+
+Node poles come from a current injected into each node in turn. A node's
+pole is g/(2 pi C) with g and C the real part and Im/w of its admittance
+at 200 MHz, where the loop no longer acts.
+
+========  ==============================  ==============================
+node      first cut                       present sizing
+========  ==============================  ==============================
+D5        3.0 MHz, 1.67 pF                4.8 MHz, 2.15 pF, 64.7 uS
+S         10.2 MHz, 1.79 pF, 115 uS       17.5 MHz, 1.21 pF, 132 uS
+p3        9.5 MHz, g of -23 uS            115 MHz, 0.030 pF, 21.4 uS
+p3_low    31 MHz                          69 MHz, 0.125 pF, 54.1 uS
+d5_low    37 MHz                          77 MHz, 0.192 pF, 93.2 uS
+========  ==============================  ==============================
+
+Below 30 f_c (35 MHz) the present sizing has the filter pole, the
+level-shifter loop, whose unity gain at rest is 2.58 MHz with its
+dominant pole at D5, and the node pole of S. The zeros of the response
+were not measured. The pole-zero analysis of ngspice returned unphysical
+roots on this netlist and is not used.
+
+C_eff/C_X at 300 MHz, where C_X has settled further, is 0.764 at tt,
+27 C and 3.3 V, 0.746 at ss, -40 C and 3.0 V and 0.789 at ff, 125 C and
+3.6 V (``paths.sp`` at each point). The 0.85 of the goal is not reached.
+doc/design_review.rst gives the attempts and the reason under R12.
 
 Gain
 ----
 
 The DC gain is
 
-    i_out / (i_inp - i_inn) = a (W6/W5)(I_5/I_MD) = 2.5 x 0.4 x 1 = 1
+    i_out / (i_inp - i_inn) = a (W6/W5)(I_5/I_MD) = 2.5 x 0.2 x 2 = 1
 
 and depends on ratios of matched devices only. Its mismatch spread comes
-from every device of the translinear loops. The Monte Carlo run of R6
-gave a sigma of 0.42 dB (4.9 %) at -40 C, about what a dozen loop devices
-of 1.5 % current-ratio sigma each give in root sum of squares. The Monte
-Carlo row therefore needs larger loop devices, which is left to the
-optimiser.
+from every device of the translinear loops and of the PM-PO mirror, which
+is now short. The optimiser of release step R1.4 sizes them for the Monte
+Carlo row.
 
 Level-shifter loop
 ------------------
 
 The loop runs from D5 through M7 to S and back through M5. Its dominant
-pole is at D5 and its second pole at S, where the sources of M3, M4, M5
-and M9 (1500 um of width) load about 96 uS of source conductance.
-PK, a pfet of 480 um2 with its gate on D5 and the rest on vdd, is the
-compensation capacitor. With PK the phase margin is at least 60 degrees
-at every corner (see R1 in doc/design_review.rst). Without it, the loop
-gain of a copy of the schematic with PK removed, run through
-``benches/review/run.py --netlist --open-loop`` at tt, 27 C, 3.3 V and
-i_out = 0.35 I0, stayed above unity up to 1 GHz, so the loop is not shown
-stable. PK also sets the
-loop's bandwidth, and with it the second pole of the filter described
-above.
+pole is at D5 and its second at S, where the sources of M3, M4, M5 and M9
+load 132 uS of source conductance. PK, a pfet of 640 um2 with its gate on
+D5 and the rest on vdd, is the compensation capacitor. The loop gain from
+``benches/review/loop_gain.sp``, run with ``--open-loop``, injects at the
+gate of M7 by the double-injection method. At tt, 27 C and 3.3 V it
+crossed unity at 2.58 MHz with 63.5 degrees of margin at rest, 1.86 MHz
+and 62.0 degrees at 0.35 I0 and 2.72 MHz and 62.3 degrees at 1.65 I0.
+``tests/test_level_shifter.py`` runs it at all 30 points at the three
+biases and holds the margin at 60 degrees or more.
+
+Nfet cascode bias
+-----------------
+
+The nfet cascodes M3C, M5C and M6C take their gates from E_HIGH, two
+stacked diodes M8D and M8R fed with I0/16 from PE, a pfet of the
+reference's finger width at twice its length. PEC cascodes PE from PC as
+the other sources are cascoded. The diodes run at the current density of
+M8, so E_HIGH sits at about twice V_GS of M8 and follows I0. CE, a
+1.1 pF nfet gate capacitor, holds E_HIGH against the coupling of the
+cascode gates. The first cut and the sizing of commit b0d1a3c stacked
+M8D on M8 in the path of I_B, which left PB and PBC too little headroom at
+2.0 V. In the latter I_B fell to 0.19 I0 at ss, -40 C (R14 of
+doc/design_review.rst).
 
 Headroom at 3.0 V
 -----------------
 
 Every pfet source and mirror is a wide-swing cascode. The cascode gates
 share node PC, a pfet diode of W/L = 1/8 fed with I0/8 from PN through the
-NB-NC mirror. At ss, -40 C and 3.0 V the review run of
-``benches/review/headroom.sp`` printed 0.26 V of V_SD across every pfet
-source at rest, with the cascodes taking the rest. The nfet cascodes M3C,
-M5C and M6C are biased from E_HIGH, the diode M8D stacked on M8, which
-follows I0. They hold the drains of M3, M5 and M6 at 0.73 to 0.87 V in the
-same run, close to the 0.76 to 0.78 V of M4, so that drain-induced barrier
-lowering does not set the ratios of M5 to M6 or of M3 to M4.
+NB-NC mirror. At ss, -40 C and 3.0 V ``benches/review/headroom.sp``
+printed 0.26 V of V_SD across every pfet source at rest and 0.26 to
+0.31 V across PO over the three static points, with the cascodes taking
+the rest. The nfet cascodes hold the drains of M3, M4, M5 and M6 at 0.76
+to 0.92 V in the same run, so that drain-induced barrier lowering does
+not set the ratios of M5 to M6 or of M3 to M4.
 
 Differences from the architecture
 ---------------------------------
@@ -188,12 +274,16 @@ Differences from the architecture
 ================================  ============================================
 difference                        reason
 ================================  ============================================
-I_5 = I0/4 with W5 = 2.5 W6       R = 10 with a quarter of I0 less supply
 nfet cascodes M3C, M5C, M6C       equal drain voltages on the loop devices
-diode M8D on M8                   cascode bias that follows I0
+cascode bias from PE, M8D, M8R    bias that follows I0 and leaves I_B its
+                                  headroom at 2.0 V
+CE on E_HIGH                      phase margin at 0.35 I0 and low temperature
 wide-swing pfet cascodes, PN, PC  headroom at 3.0 V and ss, -40 C
 PK on D5                          phase margin of the level-shifter loop
 ================================  ============================================
+
+I_5 = I0/2 and W5 = 5 W6 now follow the architecture. The first cut had
+I_5 = I0/4 and W5 = 2.5 W6.
 
 Layout
 ------
@@ -204,31 +294,37 @@ nfets are one array of common-centroid groups, with a dummy finger at
 each end of every row, inside a closed p-tap guard ring on vss. The pfets
 are a second array in their own n-well, inside an n-tap ring on vdd. Each
 matched group is placed on a grid in which every device's centroid is the
-grid centre. PN, PC and PK are single groups of their own. The MIM
-capacitor is four equal units with their top plates on X. The ports are
-labelled on metal 3 at the block edge. The guard ring is checked by
-``rules/guard_ring.py``.
+grid centre. PN, PC, PE, PEC, PK and CE are groups of one device. The
+MIM capacitor is four equal units with their top plates on X. The ports
+are labelled on metal 3 at the block edge. Net X carries a label there
+as well, so that the ac bench finds it in the extracted netlist. The
+guard ring is checked by ``rules/guard_ring.py``.
 
 Results
 -------
 
 Worst figures of ``signoff run signoff/log_lowpass.toml`` on the extracted
 netlist over the five transistor corners, -40, 27 and 125 C, and 3.0 and
-3.6 V. The run, held to two cores with taskset, took 963 s.
+3.6 V.
 
 ==================  ==========  ============================  ========
 row                 worst       where                         status
 ==================  ==========  ============================  ========
-fc_at_5u            0.832 MHz   sf, 125 C, 3.0 V              met
-fc_at_5u, highest   1.549 MHz   over the same points          met
-fc_tracking         13.8 %      sf, 125 C, 3.0 V              met
-gain                0.352 dB    ss, 125 C, 3.6 V              met
-gain_monte_carlo    -1.196 dB   tt, -40 C, mean - 3 sigma     missed
-supply              3.572 I0    sf, -40 C, 3.6 V              met
+fc_at_5u, lowest    0.825 MHz   sf, 125 C, 3.0 V              met
+fc_at_5u, highest   1.533 MHz   ss, -40 C, 3.6 V              met
+fc_tracking         8.96 %      sf, 125 C, 3.0 V              met
+gain                0.039 dB    sf, 125 C, 3.6 V              met
+gain_monte_carlo    -2.51 dB    tt, -40 C, mean - 3 sigma     missed
+supply              3.892 I0    sf, -40 C, 3.6 V              met
+supply with inputs  4.892 I0    sf, -40 C, 3.6 V              met
+fc_at_2v0           0.811 MHz   sf, 125 C                     met
+c_eff_ratio         0.653       fs, -40 C, 3.6 V              missed
+fc_model_ratio      1.103       fs, -40 C, 3.0 V              missed
 ==================  ==========  ============================  ========
 
-At tt, 27 C and 3.3 V the extracted f_c is 1.165 MHz (``signoff sim
-signoff/log_lowpass.toml ac --corner tt --at temp=27 --at vdd=3.3``),
-inside the 1.061 to 1.243 MHz centring window. The layout is
-28 973 um2. The rows still open, with their reasons, are in
-signoff/pending.
+At tt, 27 C and 3.3 V the extracted f_c is 1.154 MHz with 3.865 I0 of
+supply and 4.865 I0 with the input bias (``signoff sim
+signoff/log_lowpass.toml ac tune --corner tt --at temp=27 --at vdd=3.3``).
+The first cut gave 1.165 MHz on the extracted netlist and 4.55 I0 with the
+input bias from ``lanexp characterise``. The layout is 21 942 um2. The rows
+still open, with their reasons, are in signoff/pending.

@@ -81,7 +81,7 @@ def test_placed_group_reports_inexact_centroid():
      "xpk vdd d5 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4", "xpk.l"),
     ("xpk vdd d5 vdd vdd sky130_fd_pr__pfet_g5v0d10v5",
      "xpk vdd d5 vdd vdd sky130_fd_pr__nfet_g5v0d10v5", "xpk.model"),
-    ("xc4 x vss sky130_fd_pr__cap_mim_m3_1 w=20 l=21\n", "", "capacitor"),
+    ("xc4 x vss sky130_fd_pr__cap_mim_m3_1 w=20 l=21.4\n", "", "capacitor"),
     ("xmd x nd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 nf=2",
      "xmd x nd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 nf=2 m=2", "xmd.m"),
     ("xpc pc pc vdd vdd", "xpc pc pc vdd", "xpc"),

@@ -20,3 +20,12 @@ def test_cascoded_pfet_outputs_match_their_references(tmp_path, corner, temp, vd
     figures = spice.run_deck(deck, tmp_path, CASCODED, seconds=300, name=str(BENCH))
     for name in CASCODED:
         assert abs(figures[name] - 1) < 0.01, f"{name} = {figures[name]:.4f} at {corner} {temp} C {vdd} V"
+
+
+@pytest.mark.parametrize("corner, temp, vdd", [("ff", 125, 3.6), ("ss", -40, 3.0)])
+def test_cascode_bias_source_carries_a_sixteenth(tmp_path, corner, temp, vdd):
+    # PE feeds only the nfet cascode bias, so a few per cent do not matter, but a
+    # plain or narrow source ran 78 % high at 0.5 uA (review finding B1)
+    deck = spice.prepare_bench(BENCH, NETLIST, corner, temp, vdd)
+    figures = spice.run_deck(deck, tmp_path, ("e_high_ratio",), seconds=300, name=str(BENCH))
+    assert abs(figures["e_high_ratio"] - 1) < 0.05, f"e_high_ratio = {figures['e_high_ratio']:.4f}"

@@ -11,6 +11,8 @@ from lanexp import spice
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 LOOP_GAIN = ROOT / "benches" / "review" / "loop_gain.sp"
+NOISE = ROOT / "benches" / "review" / "noise.sp"
+BOLTZMANN = 1.380649e-23
 
 
 def load_runner():
@@ -46,6 +48,14 @@ def test_loop_gain_of_a_known_two_pole_loop(tmp_path, case, second_pole):
     assert figures["loop_dc_db_rest"] == pytest.approx(60, abs=0.01)
     assert figures["unity_hz_rest"] == pytest.approx(unity, rel=0.01)
     assert figures["phase_margin_rest"] == pytest.approx(margin, abs=0.5)
+
+
+def test_noise_of_a_known_resistor(tmp_path):
+    # only rout adds noise to the output current, 4 k T / R over 10 Hz to 1.725 MHz
+    deck = spice.prepare_bench(NOISE, CASES / "noise_stub.spice", "tt", 27, 3.3)
+    figures = spice.run_deck(deck, tmp_path, ("noise_rms",), seconds=120)
+    expected = math.sqrt(4 * BOLTZMANN * 300.15 / 1e6 * (1.725e6 - 10))
+    assert figures["noise_rms"] == pytest.approx(expected, rel=0.02)
 
 
 def test_loop_opening_needs_the_feedback_gate(tmp_path):

@@ -52,7 +52,12 @@ let capacitance = imag(admittance) / w
 let conductance = real(admittance)
 meas ac c_eff find capacitance at=1k
 meas ac c_x find capacitance at=20meg
+meas ac c_x_300meg find capacitance at=300meg
 meas ac g_x find conductance at=1k
+let ratio_20meg = c_eff / c_x
+let ratio_300meg = c_eff / c_x_300meg
+echo "c_eff_ratio_20meg = $&ratio_20meg"
+echo "c_eff_ratio_300meg = $&ratio_300meg"
 alter iprobe_x ac = 0
 
 * own capacitance and conductance of the nodes behind x, read at 200 MHz

@@ -1,12 +1,18 @@
 {{ header }}
 .subckt log_lowpass vdd vss ibias inp inn out
 
-* compressors, one per input and one for the output bias, which also
-* biases the nfet cascodes
+* compressors, one per input and one for the output bias
 xm1 inp inp vss vss sky130_fd_pr__nfet_g5v0d10v5 {{ size.m1 }}
 xm2 inn inn vss vss sky130_fd_pr__nfet_g5v0d10v5 {{ size.m2 }}
 xm8 e e vss vss sky130_fd_pr__nfet_g5v0d10v5 {{ size.m8 }}
-xm8d e_high e_high e vss sky130_fd_pr__nfet_g5v0d10v5 {{ size.m8d }}
+
+* nfet cascode bias, two diodes at the density of M8 on a branch of their
+* own, so that I_B keeps its headroom at 2.0 V
+xpe pe_mid ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 {{ size.pe }}
+xpec e_high pc pe_mid vdd sky130_fd_pr__pfet_g5v0d10v5 {{ size.pec }}
+xm8d e_high e_high e_bias vss sky130_fd_pr__nfet_g5v0d10v5 {{ size.m8d }}
+xm8r e_bias e_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 {{ size.m8r }}
+xce vss e_high vss vss sky130_fd_pr__nfet_g5v0d10v5 {{ size.ce }}
 
 * integrating devices on the common source s
 xm3 p3_low inp s vss sky130_fd_pr__nfet_g5v0d10v5 {{ size.m3 }}
@@ -40,7 +46,7 @@ xpc pc pc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 {{ size.pc }}
 
 * cascoded sources for the output bias, the level shifter and the sink diode
 xpb pb_mid ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 {{ size.pb }}
-xpbc e_high pc pb_mid vdd sky130_fd_pr__pfet_g5v0d10v5 {{ size.pbc }}
+xpbc e pc pb_mid vdd sky130_fd_pr__pfet_g5v0d10v5 {{ size.pbc }}
 xp5 p5_mid ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 {{ size.p5 }}
 xp5c d5 pc p5_mid vdd sky130_fd_pr__pfet_g5v0d10v5 {{ size.p5c }}
 xpd pd_mid ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 {{ size.pd }}
