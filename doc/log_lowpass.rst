@@ -305,7 +305,9 @@ Results
 
 Worst figures of ``signoff run signoff/log_lowpass.toml`` on the extracted
 netlist over the five transistor corners, -40, 27 and 125 C, and 3.0 and
-3.6 V.
+3.6 V. The whole of ``.ci/run`` on a fresh clone of commit 3b31340, held
+to two cores with taskset, took 31 minutes, of which the unit tests took
+3 minutes.
 
 ==================  ==========  ============================  ========
 row                 worst       where                         status
