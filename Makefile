@@ -3,6 +3,8 @@ PYTHON := python3.11
 VENV := .venv
 LANEXP := $(VENV)/bin/lanexp
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# temperatures of the committed device tables, at tt
+DEVICE_TEMPS := 27 -40
 
 .PHONY: run test venv netlist layout generated gds characterise unit signoff pending clean
 
@@ -30,6 +32,10 @@ generated: venv
 	$(LANEXP) layout $(BLOCK) --output build/generated/$(BLOCK).tcl
 	diff -u cells/$(BLOCK)/$(BLOCK).spice build/generated/$(BLOCK).spice
 	diff -u layout/$(BLOCK).tcl build/generated/$(BLOCK).tcl
+	for temp in $(DEVICE_TEMPS); do \
+		$(LANEXP) devices $(BLOCK) --corner tt --temp $$temp --output build/generated/devices_tt_$$temp.toml || exit 1; \
+		diff -u cells/$(BLOCK)/devices_tt_$$temp.toml build/generated/devices_tt_$$temp.toml || exit 1; \
+	done
 
 gds: layout
 	mkdir -p build/gds

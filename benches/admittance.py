@@ -3,14 +3,8 @@ import os
 import sys
 from pathlib import Path
 
-from lanexp.measure import MeasureError, plateau, read_columns
+from lanexp.measure import PLATEAU_LOWEST_OVER_FC, PLATEAU_SPAN, MeasureError, plateau, read_columns
 from lanexp.spice import SpiceError, read_figures
-
-# C_X is read above ten times f_c, where the feedback currents have settled, in the
-# flattest octave. The extracted X net has series resistance that hides its
-# capacitance above about 100 MHz, so no fixed band serves.
-LOWEST_OVER_FC = 10
-SPAN = 2.0
 
 
 def main():
@@ -24,7 +18,8 @@ def main():
             raise MeasureError("admittance.txt: the capacitance has an imaginary part")
         frequencies = [row[0] for row in rows]
         capacitances = [row[1] for row in rows]
-        c_x, low, high, spread = plateau(frequencies, capacitances, LOWEST_OVER_FC * figures["fc_hz"], SPAN)
+        c_x, low, high, spread = plateau(frequencies, capacitances,
+                                         PLATEAU_LOWEST_OVER_FC * figures["fc_hz"], PLATEAU_SPAN)
     except (OSError, MeasureError, SpiceError) as error:
         print(f"admittance.py: {error}", file=sys.stderr)
         return 1

@@ -46,8 +46,12 @@ Findings
      - This topology's noise is several times the paper's excess of 2,
        so DR at 0.5 I0 may miss 46 dB at -40 C.
      - high
-     - Not fixed yet.
-     - The dr bench of release step R1.3.
+     - The equations carry the block's own noise count, which gives an
+       excess of 8.5 against the paper's 2. DR from ``.noise`` meets
+       46 dB at 0.5 I0 at -40 C by 0.7 dB (see below). Closed.
+     - ``benches/review/noise.sp``, ``tests/test_equations_block.py``
+       holding the count to ``.noise`` within 1 dB. The dr bench of
+       release step R1.3 measures the row.
    * - R4
      - The supply row could leave out the input bias current.
      - medium
@@ -373,9 +377,32 @@ output noise from 10 Hz to 1.725 MHz. It gave 6.97 nA rms for the first
 cut and 7.22 nA rms for the present sizing, 0.31 dB more. The difference
 is flicker noise of the smaller mirror and compressor devices.
 
-R3, R8 and R9
-~~~~~~~~~~~~~
+R3, dynamic range
+~~~~~~~~~~~~~~~~~
 
-R3 is covered by the dr bench and R8 by the dr and trnoise benches and
-the timed whole run, all in release step R1.3. R9 is covered by the
-halved MIM fault of release step R1.5.
+``noise.sp`` integrates the output noise at rest from 10 Hz to 1.5 f_c,
+with the band set by ``--param band_high`` to 1.5 times the f_c of each
+point. The noise count of doc/equations.rst, with the device table of the
+same temperature and the simulated f_c, stands beside it. DR is the rms of
+a sine of the given peak over the noise. The THD stayed below 1 % at
+0.7 I0 in the linearity runs at tt, 27 C and ss, -40 C above.
+
+=================  ============  ==========  ==========  ==============  ==============
+point              band          .noise      count       DR at 0.5 I0    DR at 0.7 I0
+=================  ============  ==========  ==========  ==============  ==============
+tt, 27 C, 3.3 V    1.725 MHz     7.22 nA     7.40 nA     47.8 / 47.6 dB  50.7 / 50.5 dB
+tt, -40 C, 3.3 V   2.289 MHz     8.16 nA     8.30 nA     46.7 / 46.6 dB  49.6 / 49.5 dB
+ss, -40 C, 3.0 V   2.295 MHz     8.12 nA                 46.8 dB         49.7 dB
+=================  ============  ==========  ==========  ==============  ==============
+
+The first figure of each DR pair is from ``.noise`` and the second from
+the count. The paper's (10) with its excess of 2 and C_eff gives 6.3 dB
+more than ``.noise`` at tt, 27 C. R3's estimate of 44 to 47 dB at 0.5 I0
+and -40 C holds, at the upper end.
+
+R8 and R9
+~~~~~~~~~
+
+R8 is covered by the dr and trnoise benches and the timed whole run, all
+in release step R1.3. R9 is covered by the halved MIM fault of release
+step R1.5.

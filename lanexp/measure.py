@@ -2,6 +2,13 @@ import math
 from pathlib import Path
 
 
+# C_X is read above ten times f_c, where the feedback currents have settled, in the
+# flattest octave. The extracted X net has series resistance that hides its
+# capacitance above about 100 MHz, so no fixed band serves.
+PLATEAU_LOWEST_OVER_FC = 10
+PLATEAU_SPAN = 2.0
+
+
 class MeasureError(Exception):
     """A measurement that could not be made from its data."""
 

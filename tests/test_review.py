@@ -101,3 +101,19 @@ def test_static_harmonics_refuse_bad_sweeps(tmp_path, text):
 def test_static_harmonics_missing_file(tmp_path):
     with pytest.raises(ValueError):
         run.static_harmonics(tmp_path / "absent.txt", (2.5e-6,))
+
+
+def test_param_replaced():
+    deck = "title\n.param i0 = 5u\n.param band_high = 1.725meg\n.end\n"
+    assert run.set_param(deck, "band_high=2.3meg") == "title\n.param i0 = 5u\n.param band_high = 2.3meg\n.end\n"
+
+
+@pytest.mark.parametrize("setting", ["band_high", "band_high=", "=2meg", "1band=2meg", "absent=2meg"])
+def test_param_setting_refused(setting):
+    with pytest.raises(SystemExit):
+        run.set_param("title\n.param band_high = 1.725meg\n.end\n", setting)
+
+
+def test_param_on_two_lines_refused():
+    with pytest.raises(SystemExit, match="no single"):
+        run.set_param("title\n.param i0 = 5u\n.param i0 = 1u\n.end\n", "i0=2u")

@@ -46,6 +46,18 @@ def split_netlist(netlist, folder):
     return path
 
 
+def set_param(deck, setting):
+    """The deck with the value of its one `.param NAME = ...` line replaced."""
+    name, separator, value = setting.partition("=")
+    name, value = name.strip(), value.strip()
+    if not separator or not re.fullmatch(r"[A-Za-z_]\w*", name) or not value:
+        sys.exit(f"run.py: --param {setting!r} is not NAME=VALUE")
+    pattern = re.compile(rf"^\.param\s+{name}\s*=.*$", re.MULTILINE | re.IGNORECASE)
+    if len(pattern.findall(deck)) != 1:
+        sys.exit(f"run.py: the bench has no single .param line for {name}")
+    return pattern.sub(f".param {name} = {value}", deck)
+
+
 def static_harmonics(path, amplitudes):
     """HD2 and HD3 in % at each peak amplitude, from a cubic fit of i_out against the input."""
     try:
@@ -73,6 +85,8 @@ def main():
     parser.add_argument("--open-loop", action="store_true", help="move the gate of M7 to d5_loop for the loop-gain bench")
     parser.add_argument("--split-x", action="store_true", help="give each device terminal on x a net of its own")
     parser.add_argument("--netlist", type=Path, default=NETLIST, help="a variant of the cell's netlist")
+    parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
+                        help="replace the value of a .param line of the bench")
     arguments = parser.parse_args()
 
     folder = spice.new_folder(arguments.bench.stem, ROOT / spice.RUNS)
@@ -82,6 +96,8 @@ def main():
     if arguments.split_x:
         netlist = split_netlist(netlist, folder)
     deck = spice.prepare_bench(arguments.bench, netlist, arguments.corner, arguments.temp, arguments.vdd)
+    for setting in arguments.param:
+        deck = set_param(deck, setting)
     try:
         spice.run_deck(deck, folder, (), seconds=SECONDS, name=str(arguments.bench))
     except spice.SpiceError as error:
