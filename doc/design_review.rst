@@ -81,8 +81,13 @@ Findings
      - The dr bench searched down from its largest amplitude, and the run
        budget was too small.
      - medium
-     - Applies to the dr and trnoise benches.
-     - Release step R1.3, and a timed whole run on two cores.
+     - dr is a command bench of one ngspice run per analysis. It starts
+       at 0.5 I0, which must pass, and bisects upward with a fixed count
+       of transients. An aborted amplitude counts as above 1 % and is
+       named. The trnoise bench is not built (see below).
+     - ``tests/test_dr.py`` with the deliberate bug of
+       ``tests/faults/dr_aborted_amplitude.patch``, the dr bench at ss,
+       -40 C, 3.0 V with the same bug, and the timed two-core CI run.
    * - R9
      - The halved MIM fault also breaks LVS.
      - low
@@ -400,9 +405,49 @@ the count. The paper's (10) with its excess of 2 and C_eff gives 6.3 dB
 more than ``.noise`` at tt, 27 C. R3's estimate of 44 to 47 dB at 0.5 I0
 and -40 C holds, at the upper end.
 
-R8 and R9
-~~~~~~~~~
+The dr bench on the schematic at -40 C and 3.0 V (``signoff sim
+signoff/log_lowpass.toml dr --schematic --corner tt,ss,ff --at temp=-40
+--at vdd=3.0``) gave these figures, with the three largest contributors
+to the output noise.
 
-R8 is covered by the dr and trnoise benches and the timed whole run, all
-in release step R1.3. R9 is covered by the halved MIM fault of release
-step R1.5.
+======  ==========  ==============  ========  ===============================
+corner  noise_rms   amplitude_1pct  dr_db     largest contributors
+======  ==========  ==============  ========  ===============================
+tt      8.144 nA    0.6875 I0       49.45 dB  PM 2.94, PO 2.94, M9 2.77 nA
+ss      8.112 nA    0.6875 I0       49.49 dB  PM 2.92, PO 2.92, M9 2.77 nA
+ff      8.176 nA    0.6875 I0       49.41 dB  PM 2.96, PO 2.96, M9 2.78 nA
+======  ==========  ==============  ========  ===============================
+
+THD at 0.6875 I0 was 0.885 % at tt and at 0.75 I0 1.097 %, so the 1 %
+point lies near 0.72 I0, 0.4 dB above the figure that the bisection
+keeps. On the extracted netlist the contributors are single fingers, as
+extraction renumbers the devices.
+
+R8, dr bench
+~~~~~~~~~~~~
+
+With the deliberate bug of ``tests/faults/dr_aborted_amplitude.patch``
+applied to a copy of ``benches/dr.py``, the run at 0.75 I0 aborts. At
+ss, -40 C and 3.0 V on the extracted netlist the copy printed "aborted
+amplitude 0.75 I0, counted as above the 1 % point" and went on to
+0.625 I0 (0.823 %) and 0.6875 I0 (0.9997 %), the same amplitude and DR
+(49.44 dB) as the bench without the bug, where 0.75 I0 gave 1.255 %.
+``tests/test_dr.py`` runs the same copy on the schematic at tt, 27 C.
+
+TIMED_RUN
+
+trnoise
+~~~~~~~
+
+The trnoise bench is not built. Transient noise over 10 Hz to 1.5 f_c
+needs a time step of 0.29 us for the 1.725 MHz edge and at least 0.1 s
+for the 10 Hz edge, about 3.4e5 steps. The THD transients of the dr bench
+ran at about 100 steps a second on the extracted netlist, so one trnoise
+run would take about an hour of one core, beyond the 60 minutes of the
+whole CI run on two cores. The stretch row stays pending with this
+reason.
+
+R9
+~~
+
+R9 is covered by the halved MIM fault of release step R1.5.

@@ -300,6 +300,44 @@ are labelled on metal 3 at the block edge. Net X carries a label there
 as well, so that the ac bench finds it in the extracted netlist. The
 guard ring is checked by ``rules/guard_ring.py``.
 
+Sign-off benches
+----------------
+
+``signoff run signoff/log_lowpass.toml`` runs these benches on the
+extracted netlist at every point of the rows that name them, with
+I0 = 5 uA and the inputs at 0.5 I0 each.
+
+========  ===================================================  ==============================
+bench     what it runs                                         figures of the rows
+========  ===================================================  ==============================
+ac        ac sweep of i_out / (i_inp - i_inn), and the         fc_hz, gain_db, c_eff_ratio,
+          admittance of X with ``benches/admittance.py``       fc_model_ratio, c_x_spread_pct
+tune      operating point and ac sweep at I0 = 0.5, 1, 2 and   prop_err_pct, supply_ratio_max,
+          5 uA                                                 supply_with_inputs_ratio_max
+thd       ac sweep for f_c, then a transient at 0.5 I0 peak    thd_pct
+          and f_c/10, with ``benches/thd.py``
+dr        ``benches/dr.py``, a command bench of one ngspice    dr_db, with noise_rms and
+          run per analysis                                     amplitude_1pct
+========  ===================================================  ==============================
+
+THD is read by a coherent FFT of one whole period, resampled to 1024
+points, after a quarter period of settling. The filter's time constant is
+a sixtieth of the period at f_c/10, and the transient takes 128 steps a
+period. Harmonics 2 to 9 are counted.
+
+The dr bench first finds f_c and the operating point with KLU and writes
+the latter as a nodeset. The noise analysis, which ngspice cannot run with
+KLU, starts from that nodeset and runs from 10 Hz past 1.5 f_c, and the
+spectrum is integrated from 10 Hz to 1.5 f_c. Each transient starts from
+the same nodeset. At ss, -40 C and 3.0 V this took the noise run from
+36 s to 5 s and a transient from 7 s to 3 s. The bench then runs the
+transient at 0.5 I0, which must stay under 1 % THD or the bench fails,
+the transient at the class-A limit of 1.0 I0, and three bisection steps
+between the last amplitude under 1 % and the first above it. A run that
+aborts counts as above 1 % and is named in the output. DR is the rms of
+the output at the last amplitude under 1 % over the integrated noise, so
+it is low by at most the last step, 0.0625 I0 or about 0.8 dB.
+
 Results
 -------
 
@@ -317,14 +355,19 @@ fc_at_5u, highest   1.533 MHz   ss, -40 C, 3.6 V              met
 fc_tracking         8.96 %      sf, 125 C, 3.0 V              met
 gain                0.039 dB    sf, 125 C, 3.6 V              met
 gain_monte_carlo    -2.51 dB    tt, -40 C, mean - 3 sigma     missed
+thd                 0.580 %     ss, -40 C, 3.6 V              met
+dynamic_range       48.56 dB    fs, -40 C, 3.6 V              met
 supply              3.892 I0    sf, -40 C, 3.6 V              met
 supply with inputs  4.892 I0    sf, -40 C, 3.6 V              met
 fc_at_2v0           0.811 MHz   sf, 125 C                     met
+thd_at_2v0          0.584 %     ss, -40 C                     met
 c_eff_ratio         0.653       fs, -40 C, 3.6 V              missed
 fc_model_ratio      1.103       fs, -40 C, 3.0 V              missed
 ==================  ==========  ============================  ========
 
-At tt, 27 C and 3.3 V the extracted f_c is 1.154 MHz with 3.865 I0 of
+The dr bench found the 1 % THD amplitude at 0.625 I0 at its worst points,
+fs and ss at -40 C and 3.6 V, and at 0.6875 to 0.75 I0 elsewhere, with
+8.25 nA of noise at most. At tt, 27 C and 3.3 V the extracted f_c is 1.154 MHz with 3.865 I0 of
 supply and 4.865 I0 with the input bias (``signoff sim
 signoff/log_lowpass.toml ac tune --corner tt --at temp=27 --at vdd=3.3``).
 The first cut gave 1.165 MHz on the extracted netlist and 4.55 I0 with the
