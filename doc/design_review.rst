@@ -434,7 +434,20 @@ amplitude 0.75 I0, counted as above the 1 % point" and went on to
 (49.44 dB) as the bench without the bug, where 0.75 I0 gave 1.255 %.
 ``tests/test_dr.py`` runs the same copy on the schematic at tt, 27 C.
 
-TIMED_RUN
+The whole ``.ci/run`` on a fresh clone of commit cbeccab with an empty
+HOME, held to cores 0 and 1 with taskset, took 50 minutes 15 seconds.
+The unit tests took 4 minutes 32 seconds and the spec check of ``signoff
+run`` 2522 s. report.json gives the spec check's total only, so the time
+of each bench was summed from the file times of its run folders.
+
+=======  ======  =============  ==========
+bench    runs    core-minutes   per run
+=======  ======  =============  ==========
+ac       169     31.1           11.0 s
+tune     45      28.1           37.5 s
+thd      45      8.5            11.3 s
+dr       30      15.7           31.5 s
+=======  ======  =============  ==========
 
 trnoise
 ~~~~~~~
@@ -443,9 +456,8 @@ The trnoise bench is not built. Transient noise over 10 Hz to 1.5 f_c
 needs a time step of 0.29 us for the 1.725 MHz edge and at least 0.1 s
 for the 10 Hz edge, about 3.4e5 steps. The THD transients of the dr bench
 ran at about 100 steps a second on the extracted netlist, so one trnoise
-run would take about an hour of one core, beyond the 60 minutes of the
-whole CI run on two cores. The stretch row stays pending with this
-reason.
+run would take about an hour of one core, while the CI run above leaves
+10 minutes of its 60. The stretch row stays pending with this reason.
 
 R9
 ~~

@@ -343,9 +343,9 @@ Results
 
 Worst figures of ``signoff run signoff/log_lowpass.toml`` on the extracted
 netlist over the five transistor corners, -40, 27 and 125 C, and 3.0 and
-3.6 V. The whole of ``.ci/run`` on a fresh clone of commit 3b31340, held
-to two cores with taskset, took 31 minutes, of which the unit tests took
-3 minutes.
+3.6 V. The whole of ``.ci/run`` on a fresh clone of commit cbeccab, held
+to two cores with taskset, took 50 minutes, of which the unit tests took
+5 minutes. doc/design_review.rst gives the time of each bench under R8.
 
 ==================  ==========  ============================  ========
 row                 worst       where                         status
@@ -367,7 +367,9 @@ fc_model_ratio      1.103       fs, -40 C, 3.0 V              missed
 
 The dr bench found the 1 % THD amplitude at 0.625 I0 at its worst points,
 fs and ss at -40 C and 3.6 V, and at 0.6875 to 0.75 I0 elsewhere, with
-8.25 nA of noise at most. At tt, 27 C and 3.3 V the extracted f_c is 1.154 MHz with 3.865 I0 of
+8.25 nA of noise at most.
+
+At tt, 27 C and 3.3 V the extracted f_c is 1.154 MHz with 3.865 I0 of
 supply and 4.865 I0 with the input bias (``signoff sim
 signoff/log_lowpass.toml ac tune --corner tt --at temp=27 --at vdd=3.3``).
 The first cut gave 1.165 MHz on the extracted netlist and 4.55 I0 with the

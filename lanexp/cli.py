@@ -151,6 +151,48 @@ def command_equations(arguments):
     return 0
 
 
+def command_size(arguments):
+    from lanexp import optimiser, spice
+
+    if arguments.population < 2 or arguments.generations < 1 or arguments.workers < 1:
+        print("lanexp: --population must be 2 or more, --generations and --workers 1 or more", file=sys.stderr)
+        return 2
+    paths = _paths(arguments.root, arguments.block)
+    base = sizing_module.load(paths["sizing"])
+    folder = spice.new_folder("size", arguments.root / spice.RUNS)
+    records, front = optimiser.optimise(base, arguments.population, arguments.generations, arguments.seed,
+                                        arguments.workers, folder, root=arguments.root)
+    print(f"evaluations in {_relative(folder / 'evaluations.csv', arguments.root)}")
+
+    typical = optimiser.CORNERS[0][0]
+    if not front:
+        print(f"no feasible point among {len(records)} evaluations")
+    else:
+        print(f"Pareto set of {len(front)} feasible points")
+        print(f"{'index':>5} {'k':>6} {'R':>3} {'C side':>7} {'PK':>3} {'L mirror':>8} "
+              f"{'fc tt':>10} {'fc/uA':>9} {'DR margin':>9}")
+    for record in front:
+        print(f"{record['index']:>5} {record['k']:>6g} {record['ratio']:>3} {record['capacitor_side']:>7.2f} "
+              f"{record['pk']:>3} {record['mirror_length']:>8g} {record[f'fc_hz_{typical}']:>10.4g} "
+              f"{record['fc_per_ua']:>9.4g} {record['dr_margin_db']:>9.2f}")
+
+    if not arguments.write:
+        return 0
+    chosen = optimiser.choose(records)
+    if chosen is None:
+        print("lanexp: no feasible point with a DR margin of 0 dB or more, nothing written", file=sys.stderr)
+        return 1
+    sizing = optimiser.candidate_sizing(base, {name: chosen[name] for name in optimiser.VARIABLES})
+    header = (f"# Chosen by `lanexp size {arguments.block}` as the feasible point of largest fc per uA,\n"
+              f"# evaluation {chosen['index']} of {_relative(folder / 'evaluations.csv', arguments.root)}.\n"
+              "# Widths and lengths are in um. A device's width is its finger count\n"
+              "# times the unit finger width of its group.")
+    optimiser.dump(sizing, paths["sizing"], header)
+    print(f"wrote {_relative(paths['sizing'], arguments.root)} from evaluation {chosen['index']}; "
+          f"`lanexp netlist {arguments.block}` renders its netlist")
+    return 0
+
+
 def _relative(path, root):
     try:
         return str(Path(path).resolve().relative_to(Path(root).resolve()))
@@ -185,6 +227,14 @@ def parser():
     sub.add_argument("--temp", type=float, required=True, help="temperature in C")
     sub.add_argument("--output", type=Path)
     sub.set_defaults(function=command_devices)
+    sub = commands.add_parser("size", help="search a block's sizing with NSGA-II over its benches at three corners")
+    sub.add_argument("block", choices=BLOCKS)
+    sub.add_argument("--population", type=int, default=12)
+    sub.add_argument("--generations", type=int, default=5)
+    sub.add_argument("--seed", type=int, default=1)
+    sub.add_argument("--workers", type=int, default=6, help="ngspice jobs at a time")
+    sub.add_argument("--write", action="store_true", help="write the chosen point to the block's sizing.toml")
+    sub.set_defaults(function=command_size)
     return top
 
 

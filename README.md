@@ -40,7 +40,7 @@ signoff/pending, a row each with its reason.
 
 | path | contents |
 |---|---|
-| `lanexp/` | the sizing tool: sizing file reader, netlist renderer, layout generator, ngspice runner, device tables (`lanexp devices`) and the equations of the power analysis (`lanexp equations`, doc/equations.rst) |
+| `lanexp/` | the sizing tool: sizing file reader, netlist renderer, layout generator, ngspice runner, device tables (`lanexp devices`), the equations of the power analysis (`lanexp equations`, doc/equations.rst) and the optimiser (`lanexp size`, doc/optimiser.rst) |
 | `cells/log_lowpass/` | the Jinja2 template, the sizing, the rendered netlist and the generated device tables |
 | `layout/` | the generated Magic Tcl |
 | `benches/` | the sign-off benches, and `review/` for the runs of the review table |
