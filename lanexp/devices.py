@@ -1,5 +1,4 @@
 import math
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,6 +8,7 @@ from scipy.optimize import least_squares
 
 from lanexp import equations, spice
 from lanexp.measure import MeasureError, read_columns
+from lanexp.sizing import SizingError, read_toml
 
 # bias points, in A and V
 I0_LOW = 0.5e-6
@@ -47,13 +47,8 @@ class DeviceError(Exception):
         super().__init__(f"device {device}: {problem}")
 
 
-class DeviceTableError(ValueError):
+class DeviceTableError(SizingError, ValueError):
     """A device table that can't be used, naming the file and the field."""
-
-    def __init__(self, path, field, problem):
-        self.path = Path(path)
-        self.field = field
-        super().__init__(f"{path}: {field}: {problem}")
 
 
 @dataclass(frozen=True)
@@ -358,14 +353,7 @@ def _check(path, prefix, entry, fields):
 def load(path):
     """The conditions and device tables of a device table file, checked."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise DeviceTableError(path, "(file)", f"cannot be read: {error.strerror}") from None
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise DeviceTableError(path, "(syntax)", str(error)) from None
+    data = read_toml(path, DeviceTableError)
 
     for section in ("conditions", "device"):
         if section not in data:

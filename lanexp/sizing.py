@@ -75,16 +75,22 @@ def _table(path, field, value):
     return value
 
 
-def load(path):
+def read_toml(path, error_type=SizingError):
+    """The tables of a TOML file, or error_type naming the file for a missing or garbled one."""
     path = Path(path)
     try:
         text = path.read_text()
     except OSError as error:
-        raise SizingError(path, "(file)", f"cannot be read: {error.strerror}") from None
+        raise error_type(path, "(file)", f"cannot be read: {error.strerror}") from None
     try:
-        data = tomllib.loads(text)
+        return tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
-        raise SizingError(path, "(syntax)", str(error)) from None
+        raise error_type(path, "(syntax)", str(error)) from None
+
+
+def load(path):
+    path = Path(path)
+    data = read_toml(path)
 
     for section in ("bias", "group", "capacitor"):
         if section not in data:
