@@ -5,10 +5,12 @@ LANEXP := $(VENV)/bin/lanexp
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # temperatures of the committed device tables, at tt
 DEVICE_TEMPS := 27 -40
+# SIZE=0 keeps the committed sizing, anything else runs the optimiser's default budget
+SIZE := 1
 
-.PHONY: run test venv netlist layout generated gds characterise unit signoff pending clean
+.PHONY: run test venv size netlist layout generated gds characterise unit signoff pending clean
 
-run: venv netlist gds characterise
+run: venv size netlist gds characterise
 
 test: venv generated gds unit signoff
 
@@ -19,7 +21,17 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-netlist: venv
+# lanexp size exits with 3 when it found no feasible point and left the sizing
+size: venv
+ifeq ($(SIZE),0)
+	@echo "make: SIZE=0, the committed sizing is used"
+else
+	$(LANEXP) size $(BLOCK) --write; status=$$?; \
+	if [ $$status -eq 3 ]; then echo "make: no feasible point, the committed sizing is kept"; \
+	elif [ $$status -ne 0 ]; then exit $$status; fi
+endif
+
+netlist: venv $(if $(filter-out 0,$(SIZE)),size)
 	$(LANEXP) netlist $(BLOCK)
 
 layout: venv

@@ -181,9 +181,11 @@ Findings
        3 sigma gain spread on the schematic is 3.06 dB, against 1.35 dB
        in the first cut.
      - high
-     - Not fixed. The Monte Carlo constraint of release step R1.4
-       sizes the mirror. Listed in signoff/pending.
-     - Row ``gain_monte_carlo`` in the sign-off run.
+     - Not fixed. The optimiser's Monte Carlo constraint found no
+       mirror or expander size that meets it with 60 degrees of loop
+       margin (see below). Listed in signoff/pending.
+     - Row ``gain_monte_carlo`` in the sign-off run, the gain spread
+       constraint of ``lanexp size``.
    * - R22
      - A plain PE of W/L = 2/8 ran 78 % high at I0 = 0.5 uA.
      - medium
@@ -293,6 +295,43 @@ temperature  first cut             present sizing
 
 The row is missed in both. The sigma at -40 C rose from 0.39 to 0.83 dB
 with the shorter PM-PO mirror, as R21 predicted.
+
+R21, gain spread against loop margin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit draws one threshold offset for each instance, of sigma 8.2 mV um
+for the nfet and 12 mV um for the pfet over the square root of W L. PM
+and PO, W/L = 8/1 um each, have 4.2 mV. No other device of the gain path
+has more than the 1.5 mV of PD. In weak inversion the PM-PO pair alone
+would give up to 17 % of current sigma, so the mirror is expected to lead.
+
+``benches/review/gain_mc.sp`` gave these spreads over 30 samples at
+tt_mm, 27 C, 3.3 V and I0 = 5 uA, on copies of the committed netlist with
+only the named lengths changed. Each ran through ``benches/review/run.py
+--netlist --param samples=30``. The loop margin comes from
+``loop_gain.sp`` at sf, -40 C, 3.6 V with ``--open-loop``.
+
+==============================  ======  =========  ================  ================
+netlist                         mean    sigma      mean +/- 3 sigma  least loop margin
+==============================  ======  =========  ================  ================
+committed                       -0.09   0.693 dB   -2.17 to +1.99    60.39 degrees
+PM and PO at L = 4 um           -0.09   0.379 dB   -1.22 to +1.05    not run
+PM and PO at L = 8 um           -0.09   0.326 dB   -1.07 to +0.89    34.05 degrees
+M5 and M6 at L = 4 um           -0.43   0.490 dB   -1.90 to +1.04    not run
+PM, PO at 8 um, M5, M6 at 4 um  -0.42   0.273 dB   -1.24 to +0.40    not run
+PM, PO at 8 um, nfets at 4 um   +0.32   0.218 dB   -0.33 to +0.98    13.98 degrees
+==============================  ======  =========  ================  ================
+
+"nfets" are M1 to M6, M8 and M9. Only the last netlist meets the row's
+1 dB at this point, and it leaves 14 degrees of loop margin. The longer
+mirror adds its gate capacitance to P3, whose delay lowers C_eff and the
+loop margin (R12). The optimiser's run ``build/runs/size-23azwghv`` of
+doc/optimiser.rst searched the mirror and expander sizes with the loop
+margin as a constraint and found no point within 0.85 dB. Its least
+spread at tt, 27 C, 5 uA was 1.06 dB, and at ss, -40 C, 0.5 uA 1.82 dB.
+The row is out of reach for this topology inside the loop margin. It
+needs a way to bring the M3 current to X that is matched without a slow
+mirror, which is a change to the architecture.
 
 R11 and R12, linearity
 ~~~~~~~~~~~~~~~~~~~~~~

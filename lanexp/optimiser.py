@@ -11,47 +11,71 @@ from pymoo.core.problem import Problem
 from pymoo.core.repair import Repair
 from pymoo.problems.static import StaticProblem
 
-from lanexp import netlist, sizing as sizing_module, spice
+from lanexp import equations, measure, netlist, sizing as sizing_module, spice
 from lanexp.sizing import Group, Sizing, SizingError
 
 BLOCK = "log_lowpass"
 
 # corner, temperature in C and supply in V; the first is the typical one
 CORNERS = (("tt", 27, 3.3), ("ss", -40, 3.0), ("ff", 125, 3.6))
+# the point of the least level-shifter loop margin over the 30 (review finding R23)
+LOOP_POINT = ("sf", -40, 3.6)
 
-# The search varies the ratios k and R, the MIM capacitor, the compensation
-# and the mirror length. I_B and the unit finger widths are not yet varied.
-K_CHOICES = (0.125, 0.25, 0.375, 0.5)
-RATIO_CHOICES = (10, 12, 14, 16, 20)
-MIRROR_LENGTHS = (0.5, 1.0, 2.0)
-CAPACITOR_SIDES = (10.0, 30.0)
-COMPENSATION_FINGERS = (2, 12)
-VARIABLES = ("k", "ratio", "capacitor_side", "pk", "mirror_length")
-
-# the benches set I0 to 5 uA
+# I0 of the benches, and the low end of the tuning range, named by this suffix
 BENCH_I0 = 5e-6
+LOW_I0 = 0.5e-6
+LOW = "low"
+
+# Discrete variables are searched by index. I_B, the unit finger widths other
+# than the mirror's and the lengths of the other groups are not varied.
+CHOICES = {
+    "k": (0.125, 0.25, 0.375, 0.5),
+    "ratio": (10, 12, 14, 16, 20),
+    "mirror_width": (2.0, 4.0, 8.0),
+    "mirror_length": (0.5, 1.0, 2.0, 4.0, 8.0),
+    "mirror_cascode_length": (0.5, 1.0, 2.0),
+    "expander_length": (1.0, 2.0, 4.0),
+}
+RANGES = {"capacitor_side": (10.0, 30.0), "pk": (2, 12)}
+VARIABLES = ("k", "ratio", "capacitor_side", "pk", "mirror_width", "mirror_length", "mirror_cascode_length",
+             "expander_length")
 
 # limits of the binding rows with a margin each; the f_c window keeps 2 %,
 # as the corner spread of 1.86 leaves no centring with 5 % (review finding R15)
 FC_LEAST = 0.816e6
 FC_MOST = 1.568e6
 GAIN_MOST_DB = 0.5
+GAIN_SPREAD_MOST_DB = 0.85
 SUPPLY_RATIO_MOST = 4.75
 PROP_ERR_MOST_PCT = 12.0
+THD_MOST_PCT = 0.8
 DR_TARGET_DB = 46.0
+# the loop margin of release step R1.1b, without a margin of its own, because
+# tests/test_level_shifter.py holds it at all 30 points
+PHASE_MARGIN_LEAST = 60.0
 # the stretch row of the supply with the input bias, held by a goal at its limit
 SUPPLY_WITH_INPUTS_MOST = 5.0
+# static output of the headroom check of node s, as a fraction of I0 (review finding R1)
+HEADROOM_OUTPUT = 0.3
+
+# f_c extracted over f_c of the schematic for the committed sizing, from the
+# sign-off run of commit 91c8a23 and the ac bench on the schematic. The sign-off
+# points have 3.0 and 3.6 V, so tt at 3.3 V takes the mean of the two.
+EXTRACTION_FC = {"tt": 0.9962, "ss": 1.0007, "ff": 0.9901}
+
+# samples of the gain spread at each corner and current, and the seed of the first
+MC_SAMPLES = 20
+MC_FIRST_SEED = 1
 
 # DR of a sine of 0.5 I0 peak, the THD row's amplitude, over the noise bench's
-# output noise. It stands in for the dr bench until that is run here.
+# output noise. It stands in for the dr bench, whose bisection takes minutes.
 DR_PEAK = 0.5 * BENCH_I0
 
-BENCHES = {
-    "ac": ("fc_hz", "gain_db"),
-    "tune": ("prop_err_pct", "supply_ratio_max", "supply_with_inputs_ratio_max"),
-    "review/noise": ("noise_rms",),
-}
-CONSTRAINTS = ("fc_low", "fc_high", "gain", "supply", "supply_with_inputs", "prop_err", "dr")
+# samples of the THD bench's coherent window, as benches/thd.py takes them
+THD_POINTS = 1024
+
+CONSTRAINTS = ("fc_low", "fc_high", "gain", "gain_spread", "supply", "supply_with_inputs", "prop_err", "thd",
+               "dr", "headroom", "phase_margin")
 OBJECTIVES = ("fc_per_ua", "dr_margin_db")
 # a guard against a hung ngspice only
 RUN_LIMIT_SECONDS = 300
@@ -61,7 +85,7 @@ RUN_LIMIT_SECONDS = 300
 FAILED_VIOLATION = 1e3
 FAILED_OBJECTIVE = 1e9
 
-NOISE_BAND = re.compile(r"^\.param\s+band_high\s*=.*$", re.MULTILINE | re.IGNORECASE)
+LOOP_BIASES = ("rest", "low", "high")
 
 
 def committed_values(base):
@@ -72,36 +96,44 @@ def committed_values(base):
         "ratio": base.bias["ratio"],
         "capacitor_side": round(math.sqrt(capacitor["width"] * capacitor["length"]), 2),
         "pk": base.groups["pfet_compensation"].fingers["pk"],
+        "mirror_width": base.groups["pfet_mirror"].width,
         "mirror_length": base.groups["pfet_mirror"].length,
+        "mirror_cascode_length": base.groups["pfet_mirror_cascode"].length,
+        "expander_length": base.groups["expander"].length,
     }
 
 
 def encode(values):
     """The pymoo vector of a set of design values, discrete choices as their index."""
-    return numpy.array([K_CHOICES.index(values["k"]), RATIO_CHOICES.index(values["ratio"]),
-                        values["capacitor_side"], values["pk"],
-                        MIRROR_LENGTHS.index(values["mirror_length"])], dtype=float)
+    vector = []
+    for name in VARIABLES:
+        if name in CHOICES:
+            if values[name] not in CHOICES[name]:
+                raise ValueError(f"{name} = {values[name]!r} is not one of {CHOICES[name]}")
+            vector.append(CHOICES[name].index(values[name]))
+        else:
+            vector.append(values[name])
+    return numpy.array(vector, dtype=float)
 
 
 def decode(vector):
-    x = [float(value) for value in vector]
-    return {
-        "k": K_CHOICES[_index(x[0], K_CHOICES)],
-        "ratio": RATIO_CHOICES[_index(x[1], RATIO_CHOICES)],
-        "capacitor_side": round(min(max(x[2], CAPACITOR_SIDES[0]), CAPACITOR_SIDES[1]), 2),
-        "pk": int(min(max(round(x[3]), COMPENSATION_FINGERS[0]), COMPENSATION_FINGERS[1])),
-        "mirror_length": MIRROR_LENGTHS[_index(x[4], MIRROR_LENGTHS)],
-    }
-
-
-def _index(value, choices):
-    return int(min(max(round(value), 0), len(choices) - 1))
+    values = {}
+    for name, value in zip(VARIABLES, (float(value) for value in vector), strict=True):
+        if name in CHOICES:
+            choices = CHOICES[name]
+            values[name] = choices[int(min(max(round(value), 0), len(choices) - 1))]
+        elif name == "pk":
+            low, high = RANGES[name]
+            values[name] = int(min(max(round(value), low), high))
+        else:
+            low, high = RANGES[name]
+            values[name] = round(min(max(value, low), high), 2)
+    return values
 
 
 def bounds():
-    lower = [0, 0, CAPACITOR_SIDES[0], COMPENSATION_FINGERS[0], 0]
-    upper = [len(K_CHOICES) - 1, len(RATIO_CHOICES) - 1, CAPACITOR_SIDES[1], COMPENSATION_FINGERS[1],
-             len(MIRROR_LENGTHS) - 1]
+    lower = [0 if name in CHOICES else RANGES[name][0] for name in VARIABLES]
+    upper = [len(CHOICES[name]) - 1 if name in CHOICES else RANGES[name][1] for name in VARIABLES]
     return numpy.array(lower, dtype=float), numpy.array(upper, dtype=float)
 
 
@@ -110,6 +142,18 @@ class GridRepair(Repair):
 
     def _do(self, problem, X, **kwargs):
         return numpy.array([encode(decode(row)) for row in X])
+
+
+def random_values(generator):
+    values = {}
+    for name in VARIABLES:
+        if name in CHOICES:
+            values[name] = CHOICES[name][generator.integers(len(CHOICES[name]))]
+        elif name == "pk":
+            values[name] = int(generator.integers(RANGES[name][0], RANGES[name][1] + 1))
+        else:
+            values[name] = round(float(generator.uniform(*RANGES[name])), 2)
+    return values
 
 
 def candidate_sizing(base, values):
@@ -121,17 +165,22 @@ def candidate_sizing(base, values):
     k = values["k"]
     ratio = values["ratio"]
     side = values["capacitor_side"]
-    mirror_length = values["mirror_length"]
     path = base.path
 
     # ranges
     if ratio < 10:
         raise SizingError(path, "bias.ratio", f"{ratio} is below 10, which leaves node s no headroom")
-    if not CAPACITOR_SIDES[0] <= side <= CAPACITOR_SIDES[1]:
-        raise SizingError(path, "capacitor.width", f"{side:g} um is outside {CAPACITOR_SIDES[0]:g} "
-                          f"to {CAPACITOR_SIDES[1]:g} um")
-    if mirror_length < sizing_module.MIN_LENGTH["pfet"]:
-        raise SizingError(path, "group.pfet_mirror.length", f"{mirror_length:g} um is below the least drawn length")
+    low, high = RANGES["capacitor_side"]
+    if not low <= side <= high:
+        raise SizingError(path, "capacitor.width", f"{side:g} um is outside {low:g} to {high:g} um")
+    for name, group, kind in (("mirror_length", "pfet_mirror", "pfet"),
+                              ("mirror_cascode_length", "pfet_mirror_cascode", "pfet"),
+                              ("expander_length", "expander", "nfet")):
+        if values[name] < sizing_module.MIN_LENGTH[kind]:
+            raise SizingError(path, f"group.{group}.length", f"{values[name]:g} um is below the least drawn length")
+    if values["mirror_width"] < sizing_module.MIN_WIDTH["pfet"]:
+        raise SizingError(path, "group.pfet_mirror.width", f"{values['mirror_width']:g} um is below the least "
+                          "drawn width")
     compressor, integrator = base.groups["compressor"], base.groups["integrator"]
     if (compressor.width, compressor.length) != (integrator.width, integrator.length):
         raise SizingError(path, "group.integrator", "its unit finger differs from the compressor's, "
@@ -156,11 +205,16 @@ def candidate_sizing(base, values):
                               f"k = {k:g} and R = {ratio:g} give {count:g} fingers, not a whole number")
         fingers[group][device] = whole
 
-    # groups, bias and capacitor
+    # groups, bias and capacitor; the mirror cascode keeps the mirror's finger width
+    sizes = {
+        "pfet_mirror": (values["mirror_width"], values["mirror_length"]),
+        "pfet_mirror_cascode": (values["mirror_width"], values["mirror_cascode_length"]),
+        "expander": (base.groups["expander"].width, values["expander_length"]),
+    }
     groups = {}
     for name, group in base.groups.items():
-        length = mirror_length if name in ("pfet_mirror", "pfet_mirror_cascode") else group.length
-        groups[name] = Group(name, group.kind, group.width, float(length), fingers[name])
+        width, length = sizes.get(name, (group.width, group.length))
+        groups[name] = Group(name, group.kind, float(width), float(length), fingers[name])
     bias = dict(base.bias, k=k, ratio=ratio)
     capacitor = dict(base.capacitor, width=float(side), length=float(side))
     return Sizing(path, bias, groups, capacitor)
@@ -195,62 +249,111 @@ def _toml_number(value):
     return str(value) if isinstance(value, int) else repr(float(value))
 
 
-def evaluate(sizing, folder, corners=CORNERS, *, root=Path("."), template=None):
+def evaluate(sizing, folder, corners=CORNERS, *, root=Path("."), template=None, samples=MC_SAMPLES,
+             loop_point=LOOP_POINT):
     """Simulate one candidate in its own folder and return its record.
 
-    The record holds each figure as name_corner, the objectives, the constraint
-    values (g <= 0 is met), feasible and the reason when it is not.
+    The record holds each figure as name_corner, with _low added at I0 = 0.5 uA,
+    the objectives, the constraint values (g <= 0 is met), feasible and the
+    reason when it is not.
     """
     root = Path(root)
     folder = Path(folder)
     template = Path(template) if template is not None else root / "cells" / BLOCK / f"{BLOCK}.spice.j2"
     record = {}
     try:
-        figures = _simulate(sizing, folder, corners, root, template)
-    except (SizingError, spice.SpiceError) as error:
+        figures = _simulate(sizing, folder, corners, root, template, samples, loop_point)
+    except (SizingError, spice.SpiceError, measure.MeasureError) as error:
         return _failed(record, str(error))
     record.update(figures)
+    return judge(record, corners)
 
-    # objectives
+
+def judge(record, corners=CORNERS):
+    """The objectives, constraint values, feasible and reason of a record with its figures."""
     names = [corner for corner, _, _ in corners]
     typical = names[0]
-    supply = max(max(figures[f"supply_ratio_max_{name}"], figures[f"supply_with_inputs_ratio_max_{name}"])
+    currents = [*names, *(f"{name}_{LOW}" for name in names)]
+
+    # objectives
+    for name in names:
+        record[f"fc_extracted_{name}"] = record[f"fc_hz_{name}"] * EXTRACTION_FC[name]
+    supply = max(max(record[f"supply_ratio_max_{name}"], record[f"supply_with_inputs_ratio_max_{name}"])
                  for name in names)
-    noise = figures["noise_rms"]
+    noise = record["noise_rms"]
     if supply <= 0 or noise <= 0:
         return _failed(record, f"supply ratio {supply:g} or noise_rms {noise:g} A is not above zero")
-    record["fc_per_ua"] = figures[f"fc_hz_{typical}"] / (supply * BENCH_I0 * 1e6)
+    record["fc_per_ua"] = record[f"fc_extracted_{typical}"] / (supply * BENCH_I0 * 1e6)
     dynamic_range_db = 20 * math.log10(DR_PEAK / math.sqrt(2) / noise)
+    record["dr_db"] = dynamic_range_db
     record["dr_margin_db"] = dynamic_range_db - DR_TARGET_DB
+    for label in currents:
+        temp = next(temp for name, temp, _ in corners if label.removesuffix(f"_{LOW}") == name)
+        record[f"headroom_ut_{label}"] = record[f"vs_low_{label}"] / equations.thermal_voltage(temp)
 
-    # constraints
-    def worst(figure, key=lambda value: value, least=False):
-        pick = min if least else max
-        return pick(((key(figures[f"{figure}_{name}"]), name) for name in names), key=lambda pair: pair[0])
+    # constraints, each at its worst point
+    def worst(figure, labels, least=False, magnitude=False):
+        pairs = [(record[f"{figure}_{label}"], label) for label in labels]
+        if magnitude:
+            pairs = [(abs(value), label) for value, label in pairs]
+        return (min if least else max)(pairs, key=lambda pair: pair[0])
 
     checks = (
-        ("fc_low", "fc_hz", worst("fc_hz", least=True), FC_LEAST, True),
-        ("fc_high", "fc_hz", worst("fc_hz"), FC_MOST, False),
-        ("gain", "|gain_db|", worst("gain_db", abs), GAIN_MOST_DB, False),
-        ("supply", "supply_ratio_max", worst("supply_ratio_max"), SUPPLY_RATIO_MOST, False),
-        ("supply_with_inputs", "supply_with_inputs_ratio_max", worst("supply_with_inputs_ratio_max"),
+        ("fc_low", "extracted fc_hz", worst("fc_extracted", names, least=True), FC_LEAST, True),
+        ("fc_high", "extracted fc_hz", worst("fc_extracted", names), FC_MOST, False),
+        ("gain", "|gain_db|", worst("gain_db", currents, magnitude=True), GAIN_MOST_DB, False),
+        ("gain_spread", "|mean +/- 3 sigma| of gain_db", worst("gain_spread_db", currents), GAIN_SPREAD_MOST_DB,
+         False),
+        ("supply", "supply_ratio_max", worst("supply_ratio_max", names), SUPPLY_RATIO_MOST, False),
+        ("supply_with_inputs", "supply_with_inputs_ratio_max", worst("supply_with_inputs_ratio_max", names),
          SUPPLY_WITH_INPUTS_MOST, False),
-        ("prop_err", "prop_err_pct", worst("prop_err_pct"), PROP_ERR_MOST_PCT, False),
+        ("prop_err", "prop_err_pct", worst("prop_err_pct", names), PROP_ERR_MOST_PCT, False),
+        ("thd", "thd_pct", worst("thd_pct", names), THD_MOST_PCT, False),
         ("dr", "DR in dB", (dynamic_range_db, typical), DR_TARGET_DB, True),
+        ("headroom", "V(s) over U_T at 0.3 I0", worst("headroom_ut", currents, least=True), 1.0, True),
+        ("phase_margin", "loop phase margin", worst("phase_margin", LOOP_BIASES, least=True), PHASE_MARGIN_LEAST,
+         True),
     )
     reasons = []
-    for name, label, (value, corner), limit, least in checks:
+    for name, label, (value, where), limit, least in checks:
         violation = (limit - value) / limit if least else (value - limit) / limit
         record[f"g_{name}"] = violation
         if violation > 0:
             side = "below the least" if least else "above the most"
-            reasons.append(f"{label} {value:.4g} at {corner} is {side} allowed {limit:.4g}")
+            reasons.append(f"{label} {value:.4g} at {where} is {side} allowed {limit:.4g}")
     record["feasible"] = not reasons
     record["reason"] = "; ".join(reasons)
     return record
 
 
-def _simulate(sizing, folder, corners, root, template):
+def gain_spread(gains):
+    """The larger magnitude of mean - 3 sigma and mean + 3 sigma, sigma of the sample."""
+    values = numpy.asarray(gains, dtype=float)
+    if values.size < 2 or not numpy.all(numpy.isfinite(values)):
+        raise ValueError(f"{values.size} gain samples are too few or not finite")
+    mean, sigma = float(values.mean()), float(values.std(ddof=1))
+    return max(abs(mean - 3 * sigma), abs(mean + 3 * sigma))
+
+
+def set_param(bench_path, deck, name, value):
+    pattern = re.compile(rf"^\.param\s+{name}\s*=.*$", re.MULTILINE | re.IGNORECASE)
+    if len(pattern.findall(deck)) != 1:
+        raise spice.SpiceError(bench_path, f"has no single {name} parameter to set")
+    return pattern.sub(f".param {name} = {value}", deck)
+
+
+def opened_netlist(netlist_path, folder):
+    """The cell with the gate of M7 moved to d5_loop, where benches/review/loop_gain.sp injects."""
+    text = Path(netlist_path).read_text()
+    gate = "xm7 s d5 vss vss"
+    if text.count(gate) != 1:
+        raise spice.SpiceError(netlist_path, f"has no single {gate!r} to open the loop at")
+    path = Path(folder) / f"{BLOCK}_open.spice"
+    path.write_text(text.replace(gate, "xm7 s d5_loop vss vss"))
+    return path
+
+
+def _simulate(sizing, folder, corners, root, template, samples, loop_point):
     # netlist, with the sizing beside it and read back as the loader reads it
     folder.mkdir(parents=True, exist_ok=True)
     sizing_path = folder / "sizing.toml"
@@ -260,34 +363,57 @@ def _simulate(sizing, folder, corners, root, template):
     netlist_path = folder / f"{BLOCK}.spice"
     netlist.write(netlist_path, netlist.render(template, sizing, header))
 
-    def run(bench, corner, edit=None):
+    def run(bench, point, label, expect, settings=(), cell=netlist_path):
         bench_path = root / "benches" / f"{bench}.sp"
-        deck = spice.prepare_bench(bench_path, netlist_path, *corner)
-        if edit is not None:
-            deck = edit(bench_path, deck)
-        bench_folder = folder / f"{Path(bench).name}-{corner[0]}"
-        found = spice.run_deck(deck, bench_folder, BENCHES[bench], seconds=RUN_LIMIT_SECONDS,
-                               name=f"benches/{bench}.sp at {corner[0]}")
-        return {f"{name}_{corner[0]}": value for name, value in found.items()}
+        deck = spice.prepare_bench(bench_path, cell, *point)
+        for name, value in settings:
+            deck = set_param(bench_path, deck, name, value)
+        bench_folder = folder / f"{Path(bench).name}-{label}"
+        found = spice.run_deck(deck, bench_folder, expect, seconds=RUN_LIMIT_SECONDS,
+                               name=f"benches/{bench}.sp at {label}")
+        return found, bench_folder
 
     figures = {}
-    typical = corners[0]
-    figures.update(run("ac", typical))
+    low = (("i0", f"{LOW_I0:.6g}"),)
+    for number, corner in enumerate(corners):
+        name = corner[0]
+        found, _ = run("ac", corner, name, ("fc_hz", "gain_db"))
+        figures[f"fc_hz_{name}"], figures[f"gain_db_{name}"] = found["fc_hz"], found["gain_db"]
+        found, _ = run("ac", corner, f"{name}_{LOW}", ("fc_hz", "gain_db"), low)
+        figures[f"fc_hz_{name}_{LOW}"], figures[f"gain_db_{name}_{LOW}"] = found["fc_hz"], found["gain_db"]
 
-    # the noise bench integrates to 1.5 f_c, so its band follows the candidate's f_c
-    band = 1.5 * figures[f"fc_hz_{typical[0]}"]
+        # the noise bench integrates to 1.5 f_c, so its band follows the candidate's f_c
+        if number == 0:
+            band = (("band_high", f"{1.5 * figures[f'fc_hz_{name}']:.6g}"),)
+            found, _ = run("review/noise", corner, name, ("noise_rms",), band)
+            figures["noise_rms"] = found["noise_rms"]
 
-    def set_band(bench_path, deck):
-        if len(NOISE_BAND.findall(deck)) != 1:
-            raise spice.SpiceError(bench_path, "has no single band_high parameter to set")
-        return NOISE_BAND.sub(f".param band_high = {band:.6g}", deck)
+        tune = ("prop_err_pct", "supply_ratio_max", "supply_with_inputs_ratio_max")
+        found, _ = run("tune", corner, name, tune)
+        figures.update({f"{figure}_{name}": found[figure] for figure in tune})
 
-    noise = run("review/noise", typical, set_band)
-    figures["noise_rms"] = noise[f"noise_rms_{typical[0]}"]
-    figures.update(run("tune", typical))
-    for corner in corners[1:]:
-        figures.update(run("ac", corner))
-        figures.update(run("tune", corner))
+        window = ("thd_frequency", "window_start", "window_stop")
+        found, thd_folder = run("thd", corner, name, window)
+        figures[f"thd_pct_{name}"] = measure.coherent_thd_from_file(
+            thd_folder / "thd_record.txt", *(found[figure] for figure in window), THD_POINTS)
+
+        # node s and the gain spread, at both ends of the tuning range
+        mismatch = (f"{name}_mm", *corner[1:])
+        gains = [f"gain_db_{sample}" for sample in range(1, samples + 1)]
+        spread = (("samples", str(samples)), ("first_seed", str(MC_FIRST_SEED)))
+        for label, settings in ((name, ()), (f"{name}_{LOW}", low)):
+            found, _ = run("review/source_headroom", corner, label, ("vs_low",), settings)
+            figures[f"vs_low_{label}"] = found["vs_low"]
+            found, _ = run("review/gain_mc", mismatch, label, gains, spread + settings)
+            try:
+                figures[f"gain_spread_db_{label}"] = gain_spread([found[gain] for gain in gains])
+            except ValueError as error:
+                raise measure.MeasureError(f"benches/review/gain_mc.sp at {label}: {error}") from None
+
+    # level-shifter loop at its worst point
+    found, _ = run("review/loop_gain", loop_point, "loop", [f"phase_margin_{bias}" for bias in LOOP_BIASES],
+                   cell=opened_netlist(netlist_path, folder))
+    figures.update({f"phase_margin_{bias}": found[f"phase_margin_{bias}"] for bias in LOOP_BIASES})
     return figures
 
 
@@ -335,8 +461,13 @@ def pareto(records):
 
 def columns(corners):
     names = [corner for corner, _, _ in corners]
-    figures = [f"{figure}_{name}" for name in names for bench in ("ac", "tune") for figure in BENCHES[bench]]
-    return (["index", "generation", *VARIABLES, *figures, "noise_rms", *OBJECTIVES,
+    per_corner = ("fc_hz", "fc_extracted", "gain_db", "prop_err_pct", "supply_ratio_max",
+                  "supply_with_inputs_ratio_max", "thd_pct", "vs_low", "headroom_ut", "gain_spread_db")
+    at_low = ("fc_hz", "gain_db", "vs_low", "headroom_ut", "gain_spread_db")
+    figures = [f"{figure}_{name}" for name in names for figure in per_corner]
+    figures += [f"{figure}_{name}_{LOW}" for name in names for figure in at_low]
+    figures += [f"phase_margin_{bias}" for bias in LOOP_BIASES]
+    return (["index", "generation", *VARIABLES, *figures, "noise_rms", "dr_db", *OBJECTIVES,
              *(f"g_{name}" for name in CONSTRAINTS), "feasible", "reason"])
 
 
@@ -349,7 +480,7 @@ def write_records(records, path, corners):
 
 
 def optimise(base_sizing, population, generations, seed, workers, folder, *, corners=CORNERS,
-             root=Path("."), report=print):
+             root=Path("."), report=print, samples=MC_SAMPLES, loop_point=LOOP_POINT):
     """NSGA-II over the design variables; returns every record and the feasible Pareto set.
 
     The first generation holds the committed point and population - 1 random ones,
@@ -366,14 +497,7 @@ def optimise(base_sizing, population, generations, seed, workers, folder, *, cor
     # first generation
     generator = numpy.random.default_rng(seed)
     start = [encode(committed_values(base_sizing))]
-    for _ in range(population - 1):
-        start.append(encode({
-            "k": K_CHOICES[generator.integers(len(K_CHOICES))],
-            "ratio": RATIO_CHOICES[generator.integers(len(RATIO_CHOICES))],
-            "capacitor_side": round(generator.uniform(*CAPACITOR_SIDES), 2),
-            "pk": int(generator.integers(COMPENSATION_FINGERS[0], COMPENSATION_FINGERS[1] + 1)),
-            "mirror_length": MIRROR_LENGTHS[generator.integers(len(MIRROR_LENGTHS))],
-        }))
+    start += [encode(random_values(generator)) for _ in range(population - 1)]
     algorithm = NSGA2(pop_size=population, sampling=numpy.array(start), repair=GridRepair(),
                       eliminate_duplicates=True)
     algorithm.setup(problem, termination=("n_gen", generations), seed=seed, verbose=False)
@@ -386,10 +510,12 @@ def optimise(base_sizing, population, generations, seed, workers, folder, *, cor
             candidate = candidate_sizing(base_sizing, values)
         except SizingError as error:
             return _failed(record, str(error))
-        record.update(evaluate(candidate, evaluation_folder, corners, root=root))
+        record.update(evaluate(candidate, evaluation_folder, corners, root=root, samples=samples,
+                               loop_point=loop_point))
         return record
 
     records = []
+    steps = 0
     with ThreadPoolExecutor(max_workers=workers) as pool:
         for generation in range(1, generations + 1):
             if not algorithm.has_next():
@@ -407,14 +533,39 @@ def optimise(base_sizing, population, generations, seed, workers, folder, *, cor
             algorithm.tell(infills=offspring)
 
             write_records(records, folder / "evaluations.csv", corners)
-            report(progress(generation, generations, records))
+            steps += sum(len(list((folder / f"evaluation-{record['index']:04d}").glob("*/run.sp")))
+                         for record in batch)
+            report(progress(generation, generations, records, steps))
     return records, pareto(records)
 
 
-def progress(generation, generations, records):
+def progress(generation, generations, records, runs=0):
+    """The progress line, with the ngspice runs so far as the elapsed count."""
     feasible = [record for record in records if record["feasible"]]
-    line = f"generation {generation}/{generations}, evaluations {len(records)}, feasible {len(feasible)}"
+    line = (f"generation {generation}/{generations}, evaluations {len(records)}, ngspice runs {runs}, "
+            f"feasible {len(feasible)}")
     best = max(feasible, key=lambda record: record["fc_per_ua"], default=None)
     if best is None:
         return line + ", best fc/uA - at DR margin - dB"
     return line + f", best fc/uA {best['fc_per_ua']:.4g} at DR margin {best['dr_margin_db']:.2f} dB"
+
+
+def prediction(record, corners=CORNERS):
+    """The figures of a record that lanexp verify checks, as its points."""
+    from lanexp.verify import Point
+
+    points = {}
+    for number, (name, temp, vdd) in enumerate(corners):
+        def point(bench, label=name, i0=BENCH_I0, params=()):
+            return Point(bench, label, name, temp, vdd, i0, params)
+
+        points[point("ac")] = {"fc_hz": record[f"fc_hz_{name}"], "gain_db": record[f"gain_db_{name}"]}
+        points[point("ac", f"{name}_{LOW}", LOW_I0)] = {"fc_hz": record[f"fc_hz_{name}_{LOW}"],
+                                                        "gain_db": record[f"gain_db_{name}_{LOW}"]}
+        points[point("tune")] = {figure: record[f"{figure}_{name}"]
+                                 for figure in ("supply_ratio_max", "supply_with_inputs_ratio_max")}
+        points[point("thd")] = {"thd_pct": record[f"thd_pct_{name}"]}
+        if number == 0:
+            band = (("band_high", f"{1.5 * record[f'fc_hz_{name}']:.6g}"),)
+            points[point("review/noise", params=band)] = {"noise_rms": record["noise_rms"]}
+    return points

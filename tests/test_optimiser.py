@@ -1,9 +1,10 @@
 import csv
+import re
 from pathlib import Path
 
 import pytest
 
-from lanexp import optimiser, sizing
+from lanexp import optimiser, sizing, spice, verify
 from lanexp.sizing import SizingError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -28,8 +29,8 @@ def test_committed_point_maps_to_committed_sizing(base):
 
 def test_every_grid_point_keeps_unity_gain(base):
     values = optimiser.committed_values(base)
-    for k in optimiser.K_CHOICES:
-        for ratio in optimiser.RATIO_CHOICES:
+    for k in optimiser.CHOICES["k"]:
+        for ratio in optimiser.CHOICES["ratio"]:
             fingers = {name: device.fingers for name, device in
                        optimiser.candidate_sizing(base, dict(values, k=k, ratio=ratio)).devices().items()}
             gain = fingers["m3"] / fingers["m1"] * fingers["m6"] / fingers["m5"] * fingers["p5"] / fingers["pd"]
@@ -76,18 +77,120 @@ def test_failed_evaluation_is_infeasible(base, tmp_path, broken, reason):
     assert optimiser.constraints(record) == [optimiser.FAILED_VIOLATION] * len(optimiser.CONSTRAINTS)
 
 
+def passing_record(corners=optimiser.CORNERS):
+    """Figures that meet every constraint with room, at each corner and both currents."""
+    record = {"noise_rms": 4e-9, "phase_margin_rest": 70.0, "phase_margin_low": 65.0, "phase_margin_high": 68.0}
+    for name, _, _ in corners:
+        record.update({f"fc_hz_{name}": 1.1e6, f"gain_db_{name}": 0.1, f"prop_err_pct_{name}": 5.0,
+                       f"supply_ratio_max_{name}": 4.0, f"supply_with_inputs_ratio_max_{name}": 4.5,
+                       f"thd_pct_{name}": 0.5})
+        for label in (name, f"{name}_{optimiser.LOW}"):
+            record.update({f"fc_hz_{label}": 1.1e6, f"gain_db_{label}": 0.1, f"gain_spread_db_{label}": 0.5,
+                           f"vs_low_{label}": 0.04})
+    return record
+
+
+def test_passing_record_is_feasible():
+    record = optimiser.judge(passing_record())
+    assert record["feasible"], record["reason"]
+    assert all(value <= 0 for value in optimiser.constraints(record))
+
+    # hand figures: 1.1 MHz over 4.5 x 5 uA, and 20 log(2.5 uA / sqrt 2 / 4 nA) - 46 dB
+    assert record["fc_per_ua"] == pytest.approx(1.1e6 * optimiser.EXTRACTION_FC["tt"] / 22.5)
+    assert record["dr_margin_db"] == pytest.approx(52.9073 - 46, abs=1e-3)
+    assert record["headroom_ut_ss"] == pytest.approx(0.04 / 0.0200915, rel=1e-4)
+
+
+PAST_LIMITS = [
+    ("fc_low", {"fc_hz_ss": 0.815e6 / optimiser.EXTRACTION_FC["ss"]}),
+    ("fc_high", {"fc_hz_ff": 1.569e6 / optimiser.EXTRACTION_FC["ff"]}),
+    ("gain", {"gain_db_tt_low": -0.51}),
+    ("gain_spread", {"gain_spread_db_ff_low": 0.86}),
+    ("supply", {"supply_ratio_max_ss": 4.76}),
+    ("supply_with_inputs", {"supply_with_inputs_ratio_max_tt": 5.01}),
+    ("prop_err", {"prop_err_pct_ff": 12.1}),
+    ("thd", {"thd_pct_ss": 0.81}),
+    ("dr", {"noise_rms": 8.91e-9}),
+    ("headroom", {"vs_low_ss_low": 0.0200}),
+    ("phase_margin", {"phase_margin_low": 59.9}),
+]
+
+
+@pytest.mark.parametrize("constraint, change", PAST_LIMITS, ids=[case[0] for case in PAST_LIMITS])
+def test_just_past_each_limit_is_infeasible(constraint, change):
+    record = optimiser.judge({**passing_record(), **change})
+    assert record["feasible"] is False
+    assert record[f"g_{constraint}"] > 0
+    assert [name for name in optimiser.CONSTRAINTS if record[f"g_{name}"] > 0] == [constraint]
+
+
+@pytest.mark.parametrize("order", [("tt", "ss"), ("ss", "tt")])
+def test_worst_corner_named_in_both_orders(order):
+    low, lower = order
+    record = optimiser.judge({**passing_record(), f"fc_hz_{low}": 0.80e6, f"fc_hz_{lower}": 0.78e6,
+                              f"gain_db_{low}": -0.6, f"gain_db_{lower}": 0.7})
+    assert f"at {lower} is below" in record["reason"]
+    assert f"|gain_db| 0.7 at {lower} is above" in record["reason"]
+
+
+def test_gain_spread_by_hand():
+    # mean 0.25, sample sigma 0.5, so mean + 3 sigma is 1.75 and mean - 3 sigma -1.25
+    assert optimiser.gain_spread([0.75, -0.25, 0.75, -0.25]) == pytest.approx(0.25 + 3 * 0.57735, rel=1e-4)
+    assert optimiser.gain_spread([-0.75, 0.25, -0.75, 0.25]) == pytest.approx(0.25 + 3 * 0.57735, rel=1e-4)
+    for samples in ([0.1], [0.1, float("nan")]):
+        with pytest.raises(ValueError):
+            optimiser.gain_spread(samples)
+
+
+def test_missing_parameter_or_gate_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="no single band_high"):
+        optimiser.set_param("bench.sp", ".param i0 = 5u\n", "band_high", "1meg")
+    cell = tmp_path / "cell.spice"
+    cell.write_text(".subckt log_lowpass vdd vss\nxm7 s d5_loop vss vss model\n.ends log_lowpass\n")
+    with pytest.raises(spice.SpiceError, match="no single 'xm7 s d5 vss vss'"):
+        optimiser.opened_netlist(cell, tmp_path)
+
+
+def test_prediction_round_trip(tmp_path):
+    record = passing_record()
+    path = tmp_path / "prediction.csv"
+    verify.write_prediction(path, "# generated by a test", optimiser.prediction(record))
+    points = verify.read_prediction(path)
+    assert sum(len(figures) for figures in points.values()) == 3 * (2 + 2 + 2 + 1) + 1
+    noise = next(point for point in points if point.bench == "review/noise")
+    assert noise.params == (("band_high", "1.65e+06"),)
+
+
 def test_smoke_optimisation(base, tmp_path):
     lines = []
-    records, _ = optimiser.optimise(base, 4, 1, 1, 2, tmp_path, corners=optimiser.CORNERS[:1], root=ROOT,
-                                    report=lines.append)
-    assert len(records) == 4
-    assert lines == [optimiser.progress(1, 1, records)]
+    records, _ = optimiser.optimise(base, 2, 1, 1, 2, tmp_path, corners=optimiser.CORNERS[:1], root=ROOT,
+                                    report=lines.append, samples=3)
+    assert len(records) == 2
+    assert lines[0].startswith("generation 1/1, evaluations 2, ngspice runs ")
     with open(tmp_path / "evaluations.csv", newline="") as stream:
         rows = list(csv.DictReader(stream))
-    assert [row["index"] for row in rows] == ["1", "2", "3", "4"]
+    assert [row["index"] for row in rows] == ["1", "2"]
 
     # the committed point comes first and was simulated, which needs ngspice
     first = records[0]
     assert first["k"] == base.bias["k"] and first["ratio"] == base.bias["ratio"]
     assert 0.9e6 < first["fc_hz_tt"] < 1.4e6, first["reason"]
     assert first["noise_rms"] > 0
+    assert first["phase_margin_low"] > 55
+    assert 0 < first["gain_spread_db_tt"] < 5
+
+
+def test_source_headroom_matches_review_bench(tmp_path):
+    # V(S) of the optimiser's deck at 0.35 I0 against headroom.sp, which reaches the same point by alterparam
+    netlist = ROOT / "cells" / "log_lowpass" / "log_lowpass.spice"
+    point = ("ss", -40, 3.0)
+    deck = spice.prepare_bench(ROOT / "benches" / "review" / "source_headroom.sp", netlist, *point)
+    deck = optimiser.set_param("source_headroom.sp", deck, "idiff", "-3.25e-6")
+    single = spice.run_deck(deck, tmp_path / "single", ("out_ratio", "vs_low"), seconds=300)
+    review = spice.prepare_bench(ROOT / "benches" / "review" / "headroom.sp", netlist, *point)
+    spice.run_deck(review, tmp_path / "review", (), seconds=300)
+    log = (tmp_path / "review" / "run.log").read_text()
+    swept = [float(value) for value in re.findall(r"^vs\s*=\s*(\S+)", log, re.MULTILINE)]
+    assert len(swept) == 3
+    assert single["vs_low"] == pytest.approx(swept[1], rel=1e-3)
+    assert single["out_ratio"] == pytest.approx(0.357, abs=0.002)

@@ -13,7 +13,7 @@ Two commands set everything up.
 
 | command | what it does |
 |---|---|
-| `make run` | installs the Python package into `.venv`, renders the netlist and the layout script of `log_lowpass`, builds its GDS and prints its characterisation at tt, 27 C and 3.3 V |
+| `make run` | installs the Python package into `.venv`, sizes `log_lowpass` with `lanexp size` at its default budget and writes the chosen point, renders the netlist and the layout script, builds the GDS and prints the characterisation at tt, 27 C and 3.3 V. `make run SIZE=0` keeps the committed sizing |
 | `make test` | builds every netlist and layout from source, runs the unit tests and `signoff run` on every block, and prints signoff/pending |
 
 `.ci/run` installs what the tests use and calls `make test`.
@@ -40,13 +40,14 @@ signoff/pending, a row each with its reason.
 
 | path | contents |
 |---|---|
-| `lanexp/` | the sizing tool: sizing file reader, netlist renderer, layout generator, ngspice runner, device tables (`lanexp devices`), the equations of the power analysis (`lanexp equations`, doc/equations.rst) and the optimiser (`lanexp size`, doc/optimiser.rst) |
+| `lanexp/` | the sizing tool: sizing file reader, netlist renderer, layout generator, ngspice runner, device tables (`lanexp devices`), the equations of the power analysis (`lanexp equations`, doc/equations.rst), the optimiser (`lanexp size`) and its check (`lanexp verify`), both in doc/optimiser.rst |
 | `cells/log_lowpass/` | the Jinja2 template, the sizing, the rendered netlist and the generated device tables |
 | `layout/` | the generated Magic Tcl |
 | `benches/` | the sign-off benches, and `review/` for the runs of the review table |
 | `rules/` | the project's own layout rules, run with KLayout's Python |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes and the review table |
+| `scripts/` | the optimiser's benchmark and the plot of its evaluations, run by hand |
 | `tests/` | unit tests, own cases in `cases/`, planted faults in `faults/` |
 
 Generated files carry the command that made them in their first line and are
