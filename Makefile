@@ -8,7 +8,7 @@ DEVICE_TEMPS := 27 -40
 # SIZE=0 keeps the committed sizing, anything else runs the optimiser's default budget
 SIZE := 1
 
-.PHONY: run test venv size netlist layout generated gds characterise unit signoff pending clean
+.PHONY: run test venv size netlist layout generated gds characterise unit signoff pending crossings clean
 
 run: venv size netlist gds characterise
 
@@ -31,7 +31,7 @@ else
 	elif [ $$status -ne 0 ]; then exit $$status; fi
 endif
 
-netlist: venv $(if $(filter-out 0,$(SIZE)),size)
+netlist: venv
 	$(LANEXP) netlist $(BLOCK)
 
 layout: venv
@@ -64,6 +64,27 @@ unit: venv
 # the pending list is printed whatever the verdict
 signoff:
 	signoff run signoff/$(BLOCK).toml; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+# the crossings of doc/crossings.rst, outside CI, on the extracted netlist; a missed
+# row makes signoff sim exit with 1, so each log ends with the status and is read
+CROSSING_JOBS := 4
+CROSSING_BENCHES := ac admittance tune thd dr
+CROSSINGS := build/crossings
+SIM := signoff sim signoff/crossings.toml
+crossings: venv gds
+	mkdir -p $(CROSSINGS)
+	for corner in ss_passives_high ss_passives_low ff_passives_high ff_passives_low; do \
+		$(SIM) $(CROSSING_BENCHES) --corner $$corner --at temp=-40,125 --at vdd=3.0,3.6 --samples 0 \
+			-j $(CROSSING_JOBS) > $(CROSSINGS)/$$corner.log 2>&1; echo "exit $$?" >> $(CROSSINGS)/$$corner.log; \
+	done
+	$(SIM) $(CROSSING_BENCHES) --corner ss --at temp=-40 --at vdd=3.0 --samples 0 -j $(CROSSING_JOBS) \
+		> $(CROSSINGS)/ss_cold.log 2>&1; echo "exit $$?" >> $(CROSSINGS)/ss_cold.log
+	$(SIM) $(CROSSING_BENCHES) --corner ff --at temp=125 --at vdd=3.0 --samples 0 -j $(CROSSING_JOBS) \
+		> $(CROSSINGS)/ff_hot.log 2>&1; echo "exit $$?" >> $(CROSSINGS)/ff_hot.log
+	for corner in ss ff; do \
+		$(SIM) ac --corner $$corner --at temp=-40 --at vdd=3.6 --samples 40 -j $(CROSSING_JOBS) \
+			> $(CROSSINGS)/$${corner}_monte_carlo.log 2>&1; echo "exit $$?" >> $(CROSSINGS)/$${corner}_monte_carlo.log; \
+	done
 
 pending:
 	@echo "signoff/pending:"

@@ -11,7 +11,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         log = (folder / "run.log").read_text(errors="replace")
-        figures = read_figures(log, ("fc_hz", "g_x", "c_eff"), "ac")
+        figures = read_figures(log, ("fc_hz", "g_x", "c_eff"), "admittance")
         # ngspice writes frequency, then the real and imaginary parts of the capacitance
         rows = read_columns(folder / "admittance.txt", 3)
         if any(row[2] != 0 for row in rows):

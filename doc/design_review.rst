@@ -91,8 +91,9 @@ Findings
    * - R9
      - The halved MIM fault also breaks LVS.
      - low
-     - Applies to the fault.
-     - The fault entry of release step R1.5.
+     - None needed. The faults check runs only the named row in the
+       patched copy, so f_c is judged there. Closed.
+     - Fault ``mim_halved`` in the sign-off run (see below).
    * - R10
      - A scaled replica for the damping gives a DC gain of 1/s.
      - low
@@ -116,7 +117,7 @@ Findings
        loop margin inside the supply row, after three recorded attempts
        (see below). Left open in signoff/pending with its best figure.
      - ``benches/review/paths.sp``, ``c_eff_ratio`` and
-       ``fc_model_ratio`` of the ac bench at all 30 points, held by
+       ``fc_model_ratio`` of the admittance bench at all 30 points, held by
        goals.
    * - R13
      - The loop-gain bench opened the loop at the gate of M7 with a
@@ -501,4 +502,11 @@ run would take about an hour of one core, while the CI run above leaves
 R9
 ~~
 
-R9 is covered by the halved MIM fault of release step R1.5.
+The fault ``mim_halved`` applies ``tests/faults/mim_halved.patch``, which
+makes the layout generator draw two of the four MIM units, and rebuilds
+the GDS. ``signoff run signoff/log_lowpass.toml --only faults`` on six
+cores ran the patched copy with ``--only =spec --items=fc_at_5u``, so
+the LVS of the copy was not judged and its extraction was simulated.
+The extracted patched layout gave f_c from 1.621 to 2.888 MHz over
+the 30 points, all above the 1.6 MHz limit, and the row failed as the
+fault requires.

@@ -131,7 +131,7 @@ noise count, 10 Hz to 1.725 MHz       7.40 nA       7.22 nA       1.024
 
 The checks of the block are tests in ``tests/test_equations_block.py``.
 
-* (11) against f_c of the ac bench, with C_eff from the admittance of X,
+* (11) against f_c of the admittance bench, with C_eff from the admittance of X,
   within 15 %. The 9 % left is the second-order response of R12. U_T in
   place of n U_T, C_X in place of C_eff or a lost k would move the ratio
   by 2.1, 1.4 or 4.

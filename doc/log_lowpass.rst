@@ -147,7 +147,7 @@ where G_PO = 1.5 G is the conductance of the mirror output and C_boot is
 the part of the M5 gate capacitance that the source of M5 follows at low
 frequency. The loop delay is C_D5 / g_D5 at the loop's unity gain, so
 G tau_loop = C_D5 k I0 / I_5. The mirror delay is the sum of C/g at p3 and
-p3_low. The ac bench prints C_eff/C_X as ``c_eff_ratio`` and f_c over
+p3_low. The admittance bench prints C_eff/C_X as ``c_eff_ratio`` and f_c over
 G/(2 pi C_eff) as ``fc_model_ratio``, and the goals of
 ``signoff/log_lowpass.toml`` hold both.
 
@@ -297,8 +297,9 @@ matched group is placed on a grid in which every device's centroid is the
 grid centre. PN, PC, PE, PEC, PK and CE are groups of one device. The
 MIM capacitor is four equal units with their top plates on X. The ports
 are labelled on metal 3 at the block edge. Net X carries a label there
-as well, so that the ac bench finds it in the extracted netlist. The
-guard ring is checked by ``rules/guard_ring.py``.
+as well, so that the admittance bench finds it in the extracted netlist.
+The guard ring is checked by ``rules/guard_ring.py`` and the common
+centroid of each matched group by ``rules/centroid.py``.
 
 Sign-off benches
 ----------------
@@ -307,18 +308,24 @@ Sign-off benches
 extracted netlist at every point of the rows that name them, with
 I0 = 5 uA and the inputs at 0.5 I0 each.
 
-========  ===================================================  ==============================
-bench     what it runs                                         figures of the rows
-========  ===================================================  ==============================
-ac        ac sweep of i_out / (i_inp - i_inn), and the         fc_hz, gain_db, c_eff_ratio,
-          admittance of X with ``benches/admittance.py``       fc_model_ratio, c_x_spread_pct
-tune      operating point and ac sweep at I0 = 0.5, 1, 2 and   prop_err_pct, supply_ratio_max,
-          5 uA                                                 supply_with_inputs_ratio_max
-thd       ac sweep for f_c, then a transient at 0.5 I0 peak    thd_pct
-          and f_c/10, with ``benches/thd.py``
-dr        ``benches/dr.py``, a command bench of one ngspice    dr_db, with noise_rms and
-          run per analysis                                     amplitude_1pct
-========  ===================================================  ==============================
+==========  ===================================================  ==============================
+bench       what it runs                                         figures of the rows
+==========  ===================================================  ==============================
+ac          ac sweep of i_out / (i_inp - i_inn)                  fc_hz, gain_db
+admittance  the ac sweep of the ac bench, then the admittance    c_eff_ratio, fc_model_ratio,
+            of X with ``benches/admittance.py``                  c_x_spread_pct
+tune        operating point and ac sweep at I0 = 0.5, 1, 2 and   prop_err_pct, supply_ratio_max,
+            5 uA                                                 supply_with_inputs_ratio_max
+thd         ac sweep for f_c, then a transient at 0.5 I0 peak    thd_pct
+            and f_c/10, with ``benches/thd.py``
+dr          ``benches/dr.py``, a command bench of one ngspice    dr_db, with noise_rms and
+            run per analysis                                     amplitude_1pct
+==========  ===================================================  ==============================
+
+The admittance sweep is a bench of its own because every ac analysis
+solves the operating point again, which takes most of a run on the
+extracted netlist. The 120 mismatch samples of the gain need only the
+ac bench.
 
 THD is read by a coherent FFT of one whole period, resampled to 1024
 points, after a quarter period of settling. The filter's time constant is
@@ -375,3 +382,31 @@ signoff/log_lowpass.toml ac tune --corner tt --at temp=27 --at vdd=3.3``).
 The first cut gave 1.165 MHz on the extracted netlist and 4.55 I0 with the
 input bias from ``lanexp characterise``. The layout is 21 942 um2. The rows
 still open, with their reasons, are in signoff/pending.
+
+Planted faults
+--------------
+
+Each fault of ``signoff/log_lowpass.toml`` is a patch in ``tests/faults``
+that signoff applies to a copy of the project before the build named
+with it. The outcomes below come from ``signoff run
+signoff/log_lowpass.toml`` on six cores, on a copy of the sources of the
+commit that added the faults, whose faults check took 166 s, and for the
+last fault from an earlier ``--only faults`` run.
+
+====================  ===================================  ==========================  ==========================================
+fault                 patch                                build                       outcome
+====================  ===================================  ==========================  ==========================================
+guard_ring_deleted    no p-tap ring around the nfets       ``make gds``                ``rules/guard_ring.py`` fails
+centroid_swapped      two compressor fingers swapped       ``make gds``                ``rules/centroid.py`` fails, a device of
+                                                                                       8 fingers 0.72 um off the centre
+mim_halved            two of the four MIM units drawn      ``make gds``                fc_at_5u fails, 1.621 to 2.888 MHz
+expander_missized     M6 with 12 fingers, not 10           ``make netlist gds SIZE=0`` gain fails, 1.562 to 1.613 dB
+bias_mirror_doubled   PR with 4 fingers, not 8             ``make netlist gds SIZE=0`` supply fails, 6.360 to 6.380 I0
+====================  ===================================  ==========================  ==========================================
+
+Every row fails at all 30 points. ``bias_mirror_doubled`` is planted only
+with ``--release``. In its copy the supply row runs the tune bench at the
+30 points one after another, which took 17 minutes, and the two-core CI
+has no room for it. ``tests/test_faults.py`` applies the same patch to a
+copy of the sizing and runs the tune bench on the schematic at tt, 27 C,
+3.3 V in its place.

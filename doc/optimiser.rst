@@ -225,7 +225,8 @@ finding R21 gives the analysis.
 
 ``doc/pareto.png``, made by ``scripts/pareto_plot.py`` from the run's
 evaluations.csv, plots the DR margin against f_c per microampere for
-each simulated candidate.
+each simulated candidate. The script needs matplotlib, which
+``.venv/bin/pip install -e '.[plot]'`` adds to the project's environment.
 
 Benchmark
 ---------

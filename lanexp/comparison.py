@@ -7,7 +7,7 @@ from lanexp import equations, measure, spice
 
 # the benches of the comparison, with the figures each must print
 BENCHES = {
-    "ac": ("fc_hz", "g_x", "c_eff"),
+    "admittance": ("fc_hz", "g_x", "c_eff"),
     "review/noise": ("noise_rms", "supply_ratio"),
 }
 # the noise bench integrates over this band, 1.5 times the 1.15 MHz target f_c
@@ -50,7 +50,7 @@ def simulate(root, netlist, corner, temp, vdd):
         figures.update(found)
 
     # ngspice writes frequency, then the real and imaginary parts of the capacitance
-    rows = measure.read_columns(folders["ac"] / "admittance.txt", 3)
+    rows = measure.read_columns(folders["admittance"] / "admittance.txt", 3)
     c_x, _, _, _ = measure.plateau([row[0] for row in rows], [row[1] for row in rows],
                                    measure.PLATEAU_LOWEST_OVER_FC * figures["fc_hz"], measure.PLATEAU_SPAN)
     figures["c_x"] = c_x

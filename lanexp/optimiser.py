@@ -1,6 +1,5 @@
 import csv
 import math
-import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -335,13 +334,6 @@ def gain_spread(gains):
     return max(abs(mean - 3 * sigma), abs(mean + 3 * sigma))
 
 
-def set_param(bench_path, deck, name, value):
-    pattern = re.compile(rf"^\.param\s+{name}\s*=.*$", re.MULTILINE | re.IGNORECASE)
-    if len(pattern.findall(deck)) != 1:
-        raise spice.SpiceError(bench_path, f"has no single {name} parameter to set")
-    return pattern.sub(f".param {name} = {value}", deck)
-
-
 def opened_netlist(netlist_path, folder):
     """The cell with the gate of M7 moved to d5_loop, where benches/review/loop_gain.sp injects."""
     text = Path(netlist_path).read_text()
@@ -367,7 +359,7 @@ def _simulate(sizing, folder, corners, root, template, samples, loop_point):
         bench_path = root / "benches" / f"{bench}.sp"
         deck = spice.prepare_bench(bench_path, cell, *point)
         for name, value in settings:
-            deck = set_param(bench_path, deck, name, value)
+            deck = spice.set_param(bench_path, deck, name, value)
         bench_folder = folder / f"{Path(bench).name}-{label}"
         found = spice.run_deck(deck, bench_folder, expect, seconds=RUN_LIMIT_SECONDS,
                                name=f"benches/{bench}.sp at {label}")

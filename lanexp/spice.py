@@ -121,6 +121,14 @@ def _value(deck, name, text):
     return value
 
 
+def set_param(bench_path, deck, name, value):
+    """The deck with the value of its one `.param NAME = ...` line replaced."""
+    pattern = re.compile(rf"^\.param\s+{name}\s*=.*$", re.MULTILINE | re.IGNORECASE)
+    if len(pattern.findall(deck)) != 1:
+        raise SpiceError(bench_path, f"has no single {name} parameter to set")
+    return pattern.sub(f".param {name} = {value}", deck)
+
+
 def prepare_bench(bench_path, netlist_path, corner, temp, vdd):
     """Turn a sign-off bench into a deck that plain ngspice can run."""
     bench_path = Path(bench_path)

@@ -132,7 +132,7 @@ def simulate(point, netlist_path, folder, root):
     bench_path = Path(root) / "benches" / f"{point.bench}.sp"
     deck = spice.prepare_bench(bench_path, netlist_path, point.corner, _number(point.temp), point.vdd)
     for name, value in (("i0", f"{point.i0:.6g}"), *point.params):
-        deck = _set(bench_path, deck, name, value)
+        deck = spice.set_param(bench_path, deck, name, value)
     figures = spice.run_deck(deck, folder, BENCH_FIGURES[point.bench], seconds=RUN_LIMIT_SECONDS,
                              name=f"benches/{point.bench}.sp at {point.label}")
     if point.bench == "thd":
@@ -155,13 +155,6 @@ def _params(where, text):
 
 def _number(value):
     return int(value) if float(value).is_integer() else value
-
-
-def _set(bench_path, deck, name, value):
-    pattern = re.compile(rf"^\.param\s+{name}\s*=.*$", re.MULTILINE | re.IGNORECASE)
-    if len(pattern.findall(deck)) != 1:
-        raise spice.SpiceError(bench_path, f"has no single {name} parameter to set")
-    return pattern.sub(f".param {name} = {value}", deck)
 
 
 def verify(prediction_path, sizing_path, template_path, folder, *, root=Path("."), workers=1):

@@ -89,13 +89,13 @@ def run_ac(folder, added):
     from lanexp import spice
 
     folder.mkdir()
-    text = (ROOT / "benches" / "ac.sp").read_text()
+    text = (ROOT / "benches" / "admittance.sp").read_text()
     probe = "iprobe 0 xdut.x dc 0 ac 0\n"
     assert text.count(probe) == 1
-    bench = folder / "ac.sp"
+    bench = folder / "admittance.sp"
     bench.write_text(text.replace(probe, f"{probe}cadded xdut.x 0 {added:g}\n"))
     deck = spice.prepare_bench(bench, ROOT / "cells" / "log_lowpass" / "log_lowpass.spice", "tt", 27, 3.3)
-    figures = spice.run_deck(deck, folder, ("fc_hz", "c_eff"), seconds=300, name="ac.sp")
+    figures = spice.run_deck(deck, folder, ("fc_hz", "c_eff"), seconds=300, name="admittance.sp")
     finished = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, capture_output=True, text=True,
                               env=dict(os.environ, SIGNOFF_DIR=str(folder)), timeout=60)
     assert finished.returncode == 0, finished.stderr

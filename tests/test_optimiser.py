@@ -144,7 +144,7 @@ def test_gain_spread_by_hand():
 
 def test_missing_parameter_or_gate_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="no single band_high"):
-        optimiser.set_param("bench.sp", ".param i0 = 5u\n", "band_high", "1meg")
+        spice.set_param("bench.sp", ".param i0 = 5u\n", "band_high", "1meg")
     cell = tmp_path / "cell.spice"
     cell.write_text(".subckt log_lowpass vdd vss\nxm7 s d5_loop vss vss model\n.ends log_lowpass\n")
     with pytest.raises(spice.SpiceError, match="no single 'xm7 s d5 vss vss'"):
@@ -185,7 +185,7 @@ def test_source_headroom_matches_review_bench(tmp_path):
     netlist = ROOT / "cells" / "log_lowpass" / "log_lowpass.spice"
     point = ("ss", -40, 3.0)
     deck = spice.prepare_bench(ROOT / "benches" / "review" / "source_headroom.sp", netlist, *point)
-    deck = optimiser.set_param("source_headroom.sp", deck, "idiff", "-3.25e-6")
+    deck = spice.set_param("source_headroom.sp", deck, "idiff", "-3.25e-6")
     single = spice.run_deck(deck, tmp_path / "single", ("out_ratio", "vs_low"), seconds=300)
     review = spice.prepare_bench(ROOT / "benches" / "review" / "headroom.sp", netlist, *point)
     spice.run_deck(review, tmp_path / "review", (), seconds=300)

@@ -16,7 +16,8 @@ Two commands set everything up.
 | `make run` | installs the Python package into `.venv`, sizes `log_lowpass` with `lanexp size` at its default budget and writes the chosen point, renders the netlist and the layout script, builds the GDS and prints the characterisation at tt, 27 C and 3.3 V. `make run SIZE=0` keeps the committed sizing |
 | `make test` | builds every netlist and layout from source, runs the unit tests and `signoff run` on every block, and prints signoff/pending |
 
-`.ci/run` installs what the tests use and calls `make test`.
+`.ci/run` installs what the tests use and calls `make test`. `make crossings`
+runs the corner crossings of doc/crossings.rst, which CI does not run.
 
 ## Tools
 
