@@ -1,9 +1,9 @@
 import argparse
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
+from gds import fail, pick_cell, read_layout
 
 NWELL = (64, 20)
 DIFF = (65, 20)
@@ -20,46 +20,12 @@ STACK = [((67, 44), (68, 20)), ((68, 44), (69, 20)), ((69, 44), (70, 20))]
 LI = (67, 20)
 LABELS = [(66, 5), (67, 5), (68, 5), (69, 5), (70, 5), (71, 5)]
 
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 # The generator keeps 0.34 um of diffusion gap between the fingers of a row
 # and 1 um between the segments of different groups that share a row.
 SEGMENT_GAP_UM = 0.5
 # centroids on the 5 nm grid coincide when they are within one grid step
 TOLERANCE_UM = 0.005
-
-
-def fail(message):
-    print(f"FAIL {message}")
-    sys.exit(1)
-
-
-def read_layout(path):
-    if not path.is_file():
-        fail(f"{path}: no such file")
-
-    # KLayout guesses the format from the content, so a GDS is told apart by its HEADER record
-    with path.open("rb") as stream:
-        if stream.read(4) != GDS_HEADER:
-            fail(f"{path}: not a GDS file")
-
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except Exception as error:
-        fail(f"{path}: unreadable GDS: {error}")
-    return layout
-
-
-def pick_cell(layout, name):
-    if name:
-        if not layout.has_cell(name):
-            fail(f"no cell {name}")
-        return layout.cell(name)
-    tops = list(layout.each_top_cell())
-    if len(tops) != 1:
-        fail(f"{len(tops)} top cells, name one with --cell")
-    return layout.cell(tops[0])
 
 
 @dataclass(frozen=True)
