@@ -87,7 +87,6 @@ wrdata thd_record.txt output
 """
 
 CONTRIBUTION = re.compile(r"^onoise_total\.(\S+?) = (\S+)$", re.MULTILINE)
-NODE = re.compile(r"^\.ic v\((\S+)\) = (\S+)$", re.MULTILINE)
 HELD = {"vdd", "vdrive", "out"}
 PART = re.compile(r"\.(id|1overf|rd|rs|rg|rb\w*|ig\w*)$")
 
@@ -102,7 +101,8 @@ def noise_run(header, netlist, folder):
     figures = spice.run_deck(text, folder / "operating_point", ("gain_db", "fc_hz"), seconds=RUN_LIMIT_SECONDS,
                              name="dr operating point")
 
-    (folder / NODESET).write_text(nodeset((folder / "operating_point" / "operating_point.txt").read_text()))
+    written = (folder / "operating_point" / "operating_point.txt").read_text()
+    (folder / NODESET).write_text(spice.nodeset(written, HELD))
 
     high = BAND_OVER_FC * figures["fc_hz"]
     text = deck(header, netlist, NOISE.format(nodeset=(folder / NODESET).resolve(), band_low=BAND_LOW,
@@ -112,17 +112,6 @@ def noise_run(header, netlist, folder):
     noise = measure.integrated_noise([row[0] for row in rows], [row[1] for row in rows], BAND_LOW, high)
 
     return figures, noise, largest_contributors((folder / "noise" / "run.log").read_text(errors="replace"))
-
-
-def nodeset(written):
-    """Nodeset lines from the .ic lines of wrnodev, without the nodes that a voltage source holds.
-
-    An operating point ignores .ic, and KLU refuses a nodeset on a held node.
-    """
-    lines = [f".nodeset v({node}) = {value}" for node, value in NODE.findall(written) if node not in HELD]
-    if not lines:
-        raise MeasureError("the operating point was not written")
-    return "\n".join(lines) + "\n"
 
 
 def largest_contributors(log, count=CONTRIBUTORS):

@@ -1,6 +1,8 @@
 log_lowpass tuning and supply over I0 = 0.5, 1, 2 and 5 uA
-* KLU solves the extracted netlist several times faster than the default solver
-.options klu
+* KLU solves the extracted netlist several times faster than the default solver.
+* From a nodeset, the default reltol leaves a subthreshold gate millivolts off,
+* which moved f_c at 0.5 uA by 1.5 % at ss and -40 C.
+.options klu reltol=1e-5
 .param i0 = 5u
 
 vdd vdd 0 {vdd}
@@ -17,9 +19,13 @@ set supply_ratios = ( )
 set input_ratios = ( )
 set slopes = ( )
 
+* the sources are altered rather than the parameter, as the reset that
+* alterparam needs re-reads the extracted netlist for over a second
 foreach value $bias
-  alterparam i0 = $value
-  reset
+  let half = 0.5 * $value
+  alter iref dc = $value
+  alter iinp dc = half
+  alter iinn dc = half
 
   * supply at rest
   op

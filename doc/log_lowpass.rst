@@ -314,8 +314,8 @@ bench       what it runs                                         figures of the 
 ac          ac sweep of i_out / (i_inp - i_inn)                  fc_hz, gain_db
 admittance  the ac sweep of the ac bench, then the admittance    c_eff_ratio, fc_model_ratio,
             of X with ``benches/admittance.py``                  c_x_spread_pct
-tune        operating point and ac sweep at I0 = 0.5, 1, 2 and   prop_err_pct, supply_ratio_max,
-            5 uA                                                 supply_with_inputs_ratio_max
+tune        ``benches/tune.py``, operating point and ac sweep    prop_err_pct, supply_ratio_max,
+            of ``benches/tune.sp`` at I0 = 0.5, 1, 2 and 5 uA    supply_with_inputs_ratio_max
 thd         ac sweep for f_c, then a transient at 0.5 I0 peak    thd_pct
             and f_c/10, with ``benches/thd.py``
 dr          ``benches/dr.py``, a command bench of one ngspice    dr_db, with noise_rms and
@@ -326,6 +326,16 @@ The admittance sweep is a bench of its own because every ac analysis
 solves the operating point again, which takes most of a run on the
 extracted netlist. The 120 mismatch samples of the gain need only the
 ac bench.
+
+The tune bench solves the operating point of ``benches/tune.sp`` once at
+5 uA, where the extracted netlist needs seconds of gmin stepping, and
+hands it to the sweep as a nodeset. The sweep alters the sources from
+point to point and solves with reltol 1e-5, because from a nodeset the
+default tolerance moved f_c at 0.5 uA by 1.5 %. At ss with high passives,
+-40 C and 3.0 V a run took 10.9 s on one core, and the deck that ``make
+crossings`` had run there took 42 s when run again alone. The supply ratios were the same and
+prop_err_pct was 3.810 % against 3.820 %. ``tests/test_tune.py`` holds
+the command to the plain deck on the schematic at tt, 27 C and 3.3 V.
 
 THD is read by a coherent FFT of one whole period, resampled to 1024
 points, after a quarter period of settling. The filter's time constant is

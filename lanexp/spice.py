@@ -16,6 +16,7 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s+(?:targ|trig)=\s*\S+)*\s*$")
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 NOT_FINITE = re.compile(r"[+-]?(?:nan|inf|infinity)", re.IGNORECASE)
+WRITTEN_NODE = re.compile(r"^\.ic v\((\S+)\) = (\S+)$", re.MULTILINE)
 
 # ngspice exits with 0 after most of these, so they are read from its output
 ERROR = re.compile(r"^\s*(?:error|fatal)\b|simulation\(s\) aborted|timestep too small|\bfailed!\s*$",
@@ -127,6 +128,18 @@ def set_param(bench_path, deck, name, value):
     if len(pattern.findall(deck)) != 1:
         raise SpiceError(bench_path, f"has no single {name} parameter to set")
     return pattern.sub(f".param {name} = {value}", deck)
+
+
+def nodeset(written, held):
+    """Nodeset lines from the .ic lines of wrnodev, without the nodes in held.
+
+    An operating point ignores .ic, and KLU refuses a nodeset on a node that a
+    voltage source holds.
+    """
+    lines = [f".nodeset v({node}) = {value}" for node, value in WRITTEN_NODE.findall(written) if node not in held]
+    if not lines:
+        raise SpiceError("wrnodev", "the operating point was not written")
+    return "\n".join(lines) + "\n"
 
 
 def prepare_bench(bench_path, netlist_path, corner, temp, vdd):

@@ -24,14 +24,6 @@ def load(name):
 dr = load("dr")
 thd = load("thd")
 
-WRITTEN = """* Intermediate Transient Solution
-.ic v(vdd) = 3
-.ic v(out) = 1.5
-.ic v(vdrive) = 3
-.ic v(inp) = 0.87974
-.ic v(xdut.x) = 0.869
-"""
-
 LOG = """onoise_total = 8.1e-09
 onoise_total.m.xdut.xpm.msky130_fd_pr__pfet_g5v0d10v5 = 2.6e-09
 onoise_total.m.xdut.xpm.msky130_fd_pr__pfet_g5v0d10v5.id = 2.9e-09
@@ -40,15 +32,6 @@ onoise_total.m.xdut.xm6.msky130_fd_pr__nfet_g5v0d10v5.1overf = 3.0e-09
 onoise_total.m.xdut.xm6.msky130_fd_pr__nfet_g5v0d10v5 = 1.9e-09
 onoise_total.m.xdut.xm1.msky130_fd_pr__nfet_g5v0d10v5 = 1.2e-09
 """
-
-
-def test_nodeset_leaves_out_held_nodes():
-    assert dr.nodeset(WRITTEN) == ".nodeset v(inp) = 0.87974\n.nodeset v(xdut.x) = 0.869\n"
-
-
-def test_nodeset_of_an_empty_file_fails():
-    with pytest.raises(MeasureError):
-        dr.nodeset("* Intermediate Transient Solution\n")
 
 
 def test_largest_contributors_are_whole_devices():

@@ -168,3 +168,21 @@ def test_prepare_bench_refuses(tmp_path, monkeypatch, change, reason):
     with pytest.raises(SpiceError, match=reason):
         spice.prepare_bench(ROOT / arguments["bench"], ROOT / arguments["netlist"], arguments["corner"],
                             arguments["temp"], arguments["vdd"])
+
+
+WRITTEN = """* Intermediate Transient Solution
+.ic v(vdd) = 3
+.ic v(out) = 1.5
+.ic v(vdrive) = 3
+.ic v(inp) = 0.87974
+.ic v(xdut.x) = 0.869
+"""
+
+
+def test_nodeset_leaves_out_held_nodes():
+    assert spice.nodeset(WRITTEN, {"vdd", "vdrive", "out"}) == ".nodeset v(inp) = 0.87974\n.nodeset v(xdut.x) = 0.869\n"
+
+
+def test_nodeset_of_an_empty_file_fails():
+    with pytest.raises(spice.SpiceError):
+        spice.nodeset("* Intermediate Transient Solution\n", set())
