@@ -8,11 +8,11 @@ DEVICE_TEMPS := 27 -40
 # SIZE=0 keeps the committed sizing, anything else runs the optimiser's default budget
 SIZE := 1
 
-.PHONY: run test venv size netlist layout generated gds characterise unit signoff pending crossings clean
+.PHONY: run test venv size netlist layout generated gds model characterise unit signoff pending crossings datasheet clean
 
 run: venv size netlist gds characterise
 
-test: venv generated gds unit signoff
+test: venv generated gds model unit signoff
 
 venv: $(VENV)/.installed
 
@@ -54,6 +54,14 @@ gds: layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(BLOCK).tcl < /dev/null > build/gds/$(BLOCK).magic.log 2>&1 \
 		|| { tail -40 build/gds/$(BLOCK).magic.log; exit 1; }
 	test -s build/gds/$(BLOCK).gds
+	sed -i '1i # written by Magic from layout/$(BLOCK).tcl with make gds, do not edit' build/lef/$(BLOCK).lef
+
+# the Verilog-A view, which benches/model.py loads
+model: build/osdi/$(BLOCK).osdi
+
+build/osdi/$(BLOCK).osdi: cells/$(BLOCK)/$(BLOCK).va
+	mkdir -p build/osdi
+	openvaf cells/$(BLOCK)/$(BLOCK).va -o $@
 
 characterise: venv
 	$(LANEXP) characterise $(BLOCK)
@@ -85,6 +93,13 @@ crossings: venv gds
 		$(SIM) ac --corner $$corner --at temp=-40 --at vdd=3.6 --samples 40 -j $(CROSSING_JOBS) \
 			> $(CROSSINGS)/$${corner}_monte_carlo.log 2>&1; echo "exit $$?" >> $(CROSSINGS)/$${corner}_monte_carlo.log; \
 	done
+
+# the datasheet of doc/log_lowpass_datasheet.rst, outside CI, its table from the spec
+# folder of a whole signoff run and its plots from signoff sim at tt, 27 C and 3.3 V
+SIGNOFF_RUN := build/signoff/$(BLOCK)/spec
+datasheet: venv gds
+	$(VENV)/bin/python -c 'import matplotlib' 2>/dev/null || $(VENV)/bin/pip install --quiet -e '.[plot]'
+	$(VENV)/bin/python scripts/datasheet.py $(SIGNOFF_RUN)
 
 pending:
 	@echo "signoff/pending:"

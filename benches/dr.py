@@ -4,10 +4,11 @@ import re
 import sys
 from pathlib import Path
 
-from lanexp import measure, spice
+from lanexp import bench, measure, spice
 from lanexp.measure import MeasureError, RunAborted
 
-I0 = 5e-6
+I0 = bench.I0
+TITLE = "dr bench of log_lowpass"
 # the search runs from the THD row's amplitude to the class-A limit, where the output reaches zero
 LOWEST = 0.5 * I0
 HIGHEST = 1.0 * I0
@@ -19,37 +20,6 @@ POINTS = 1024
 # a guard against a hung ngspice only; a run takes seconds
 RUN_LIMIT_SECONDS = 600
 CONTRIBUTORS = 3
-NODESET = "nodeset.spice"
-
-BENCH = """
-.param i0 = {i0}
-vdd vdd 0 {{vdd}}
-vdrive vdrive 0 {{vdd}}
-vout out 0 {{vdd/2}}
-iref ibias 0 {{i0}}
-xdut vdd 0 ibias inp inn out log_lowpass
-"""
-
-# ngspice's noise analysis refuses KLU, and without it the operating point of the
-# extracted netlist takes half a minute, so a first run with KLU finds the
-# cut-off and the operating point and hands the latter on as a nodeset, which
-# also cuts each transient from seconds to about one
-OPERATING_POINT = """
-.options klu
-iinp vdrive inp dc {{0.5*i0}} ac 0.5
-iinn vdrive inn dc {{0.5*i0}} ac 0.5 180
-
-.control
-ac dec 20 1k 10meg
-let gain = -i(vout)
-meas ac gain_db find vdb(gain) at=1k
-let drop = vdb(gain) - gain_db + 3
-meas ac fc_hz when drop=0 fall=1
-op
-wrnodev operating_point.txt
-.endc
-.end
-"""
 
 NOISE = """
 .include {nodeset}
@@ -87,25 +57,19 @@ wrdata thd_record.txt output
 """
 
 CONTRIBUTION = re.compile(r"^onoise_total\.(\S+?) = (\S+)$", re.MULTILINE)
-HELD = {"vdd", "vdrive", "out"}
 PART = re.compile(r"\.(id|1overf|rd|rs|rg|rb\w*|ig\w*)$")
 
 
 def deck(header, netlist, body):
-    return f"dr bench of log_lowpass\n.include {header}\n.include {netlist}\n" + BENCH.format(i0=I0) + body
+    return bench.deck(TITLE, header, netlist, body)
 
 
 def noise_run(header, netlist, folder):
     """Gain and f_c, and the output noise from 10 Hz to 1.5 f_c with its largest device contributions."""
-    text = deck(header, netlist, OPERATING_POINT.format())
-    figures = spice.run_deck(text, folder / "operating_point", ("gain_db", "fc_hz"), seconds=RUN_LIMIT_SECONDS,
-                             name="dr operating point")
-
-    written = (folder / "operating_point" / "operating_point.txt").read_text()
-    (folder / NODESET).write_text(spice.nodeset(written, HELD))
+    figures, nodeset = bench.operating_point(TITLE, header, netlist, folder, RUN_LIMIT_SECONDS)
 
     high = BAND_OVER_FC * figures["fc_hz"]
-    text = deck(header, netlist, NOISE.format(nodeset=(folder / NODESET).resolve(), band_low=BAND_LOW,
+    text = deck(header, netlist, NOISE.format(nodeset=nodeset, band_low=BAND_LOW,
                                               sweep_stop=f"{1.3 * high:.6g}"))
     spice.run_deck(text, folder / "noise", (), seconds=RUN_LIMIT_SECONDS, name="dr noise")
     rows = measure.read_columns(folder / "noise" / "noise_spectrum.txt", 2)
@@ -170,7 +134,7 @@ def main():
     counter = iter(range(1, STEPS + 3))
 
     def thd_at(amplitude):
-        return thd_run(header, netlist, folder / f"transient_{next(counter)}", (folder / NODESET).resolve(),
+        return thd_run(header, netlist, folder / f"transient_{next(counter)}", (folder / bench.NODESET).resolve(),
                        frequency, amplitude)
 
     try:

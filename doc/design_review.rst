@@ -84,7 +84,8 @@ Findings
      - dr is a command bench of one ngspice run per analysis. It starts
        at 0.5 I0, which must pass, and bisects upward with a fixed count
        of transients. An aborted amplitude counts as above 1 % and is
-       named. The trnoise bench is not built (see below).
+       named. The trnoise bench runs one transient over 50 kHz to
+       1.5 f_c (see below).
      - ``tests/test_dr.py`` with the deliberate bug of
        ``tests/faults/dr_aborted_amplitude.patch``, the dr bench at ss,
        -40 C, 3.0 V with the same bug, and the timed two-core CI run.
@@ -492,12 +493,83 @@ dr       30      15.7           31.5 s
 trnoise
 ~~~~~~~
 
-The trnoise bench is not built. Transient noise over 10 Hz to 1.5 f_c
-needs a time step of 0.29 us for the 1.725 MHz edge and at least 0.1 s
-for the 10 Hz edge, about 3.4e5 steps. The THD transients of the dr bench
-ran at about 100 steps a second on the extracted netlist, so one trnoise
-run would take about an hour of one core, while the CI run above leaves
-10 minutes of its 60. The stretch row stays pending with this reason.
+``benches/trnoise.py`` compares the output noise of a transient with the
+output noise of ``.noise`` over the same band, on the extracted netlist at
+tt, 27 C and 3.3 V with both inputs at their bias of 0.5 I0. ngspice adds
+noise in a transient only at independent sources, so the bench refers the
+noise of the devices to inp and drives inp with a white current sized from
+it. The figure therefore shows whether the transient carries noise through
+the block as ``.noise`` does.
+
+The bench is a command bench of three ngspice runs. The first solves f_c
+and the operating point with KLU and writes the nodeset, as in the dr
+bench. The second runs ``.noise`` from 50 kHz to past 1.5 f_c with inp as
+the input source and 20 points a decade. The third is the transient with
+the source at inp.
+
+The band runs from 50 kHz to 1.5 f_c. The upper edge is that of the DR
+row. The lower edge sets the record length, which must hold many periods
+of it, and from 10 Hz the run would take an hour of one core. From 50 kHz
+a record of 0.8 ms holds 40 periods, and the band keeps 96 % of the white
+output power of the 10 Hz to 1.5 f_c band. Below 50 kHz the input-referred
+noise is mostly flicker noise, for which a white source does not stand.
+
+The source is a gaussian ``trrandom`` held for 1/(12 f_c), an eighth of a
+period of the upper edge, under ``setseed 1``. ``trnoise`` was not used,
+because it gave a different record in every run of the same deck with
+``.option seed``, ``setseed`` or ``rndseed`` set. Samples of variance s
+held for t_h have the one-sided density 2 s t_h sinc(f t_h)^2, 5 % low at
+the upper edge. s is chosen so that this density, through the gain of
+``.noise``, gives the output power of ``.noise`` over the band. The
+input-referred density rises towards both edges of the band, from 6.31 to
+7.94 pA/sqrt(Hz), and its equivalent white density is 6.57 pA/sqrt(Hz).
+
+The record starts at the first hold after 2 us and is resampled to 32
+points a period of the upper edge. A straight-line fit is taken out, and
+the band rms is the sum of the FFT bins in the band, with no window
+function. Each bin holds a power with two degrees of freedom, so the rms
+scatters from draw to draw by half of sqrt(sum P^2) / sum P over the bins.
+For this record that is 1.48 %, the 1/(2 sqrt(B T)) of an effective
+bandwidth B of 1.42 MHz. The bench also rebuilds the spectrum of the held
+source from its samples and applies the gain of ``.noise``, which gives the
+output that this draw should give without its scatter (realised_rms).
+
+``signoff sim build/trnoise/trnoise.toml trnoise --corner tt``, with the
+bench added to a scratch copy of the configuration, gave these figures.
+The six-core sign-off run that made the datasheet's table, with the bench
+in ``signoff/log_lowpass.toml``, gave the same noise_match_pct.
+
+=====================================  ======================
+figure                                 value
+=====================================  ======================
+f_c                                    1.153 MHz
+band                                   50 kHz to 1.730 MHz
+record                                 11 069 holds of 72.27 ns
+noise_rms, ``.noise`` over the band    6.647 nA
+transient_rms                          6.678 nA
+realised_rms                           6.678 nA
+expected_scatter_pct                   1.48 %
+noise_match_pct                        0.46 %
+=====================================  ======================
+
+The transient differs from ``realised_rms`` by 0.001 %, so the 0.46 % is
+the draw of the source, a third of its expected scatter. The run took
+304 s on cores 4 and 5. A second run held to one core gave the same
+figures in 293 s, of which the transient took
+284 s for 48 841 time points and the operating point and ``.noise`` 5 s.
+The bench run by hand with SEED set to 2 on the same netlist
+(``build/trnoise/seed_2``) gave 1.15 %, with the transient 0.03 % from its
+``realised_rms``.
+
+``tests/test_trnoise.py`` holds the band rms to a hand figure. White noise
+of 10 pA/sqrt(Hz) into a 1 MHz RC current divider has S f_c (atan(1.5) -
+atan(0.05)), or 9.658 nA rms, from 50 kHz to 1.5 MHz. A 5 ms record of
+it, filtered exactly in the time domain, gave 0.08 % more.
+The bench's own sizing and band rms on the same RC in ngspice, with a held
+source and a 1 ms record, gave 9.721 nA, 0.65 % above the hand figure
+against a scatter of 1.39 %, and the same value again under the same
+seed. Over 64 seeds of a 0.4 ms record the mean lay 0.10 % from the
+expected figure and the spread was 2.31 %, against 2.20 % expected.
 
 R9
 ~~

@@ -23,7 +23,7 @@ port      kind                bias in the benches
 ========  ==================  =============================================
 vdd       supply              3.0 to 3.6 V, and 2.0 V for the stretch rows
 vss       ground, substrate   0 V
-ibias     reference output    I0 from the pfet diode into an external sink
+ibias     bias input          I0 drawn by an external sink from the pfet diode
 inp, inn  current inputs      0.5 I0 each, from a second supply at vdd
 out       current output      sunk from a source held at vdd/2
 ========  ==================  =============================================
@@ -320,6 +320,12 @@ thd         ac sweep for f_c, then a transient at 0.5 I0 peak    thd_pct
             and f_c/10, with ``benches/thd.py``
 dr          ``benches/dr.py``, a command bench of one ngspice    dr_db, with noise_rms and
             run per analysis                                     amplitude_1pct
+trnoise     ``benches/trnoise.py``, ``.noise`` and a transient   noise_match_pct, with noise_rms,
+            with a held gaussian source at inp sized from it     transient_rms and realised_rms
+model       ``benches/model.py``, the Verilog-A model against    model_gain_error_pct,
+            the extracted netlist, one ngspice run per view      model_fc_error_pct,
+                                                                 model_step_error_pct,
+                                                                 model_supply_error_pct
 ==========  ===================================================  ==============================
 
 The admittance sweep is a bench of its own because every ac analysis
@@ -355,14 +361,34 @@ aborts counts as above 1 % and is named in the output. DR is the rms of
 the output at the last amplitude under 1 % over the integrated noise, so
 it is low by at most the last step, 0.0625 I0 or about 0.8 dB.
 
+The trnoise bench runs at tt, 27 C and 3.3 V only. After the operating
+point of the dr bench it runs ``.noise`` with inp as the input source and
+sizes a white current at inp whose output power through the gain of
+``.noise`` equals that of ``.noise`` from 50 kHz to 1.5 f_c. The current
+is a gaussian ``trrandom`` held for an eighth of a period of the upper
+edge under a fixed seed, because ``trnoise`` does not repeat from run to
+run. The transient records 0.8 ms after 2 us with both inputs at their
+bias, and the band rms of its output comes from the FFT of the record.
+noise_match_pct is the magnitude of the transient rms over the ``.noise``
+rms less one, in percent. One draw of the source scatters by 1.5 %, and a
+run takes about five minutes of one core. doc/design_review.rst gives the
+choice of band and the check against a hand figure.
+
+The model bench compares the Verilog-A view with the extracted netlist at
+tt and the nine points of -40, 27 and 125 C and 3.0, 3.3 and 3.6 V, as
+described under Views.
+
 Results
 -------
 
 Worst figures of ``signoff run signoff/log_lowpass.toml`` on the extracted
 netlist over the five transistor corners, -40, 27 and 125 C, and 3.0 and
-3.6 V. The whole of ``.ci/run`` on a fresh clone of commit cbeccab, held
-to two cores with taskset, took 50 minutes, of which the unit tests took
-5 minutes. doc/design_review.rst gives the time of each bench under R8.
+3.6 V. The whole of ``.ci/run`` on a fresh clone of commit c01a2e9 with
+an empty HOME, held to two cores with taskset, took 38 minutes, of which
+the unit tests took 5 minutes and the spec check 1329 s. The figures are
+those of commit cbeccab, whose run took 50 minutes, and c01a2e9 gave the
+same worst values. doc/design_review.rst gives the time of each bench
+under R8.
 
 ==================  ==========  ============================  ========
 row                 worst       where                         status
@@ -382,6 +408,11 @@ c_eff_ratio         0.653       fs, -40 C, 3.6 V              missed
 fc_model_ratio      1.103       fs, -40 C, 3.0 V              missed
 ==================  ==========  ============================  ========
 
+The rows added with the views were met in the six-core run that made the
+table of doc/log_lowpass_datasheet.rst. trnoise_match was 0.463 %, and
+the worst errors of the Verilog-A model were 0.24 % in gain, 4.00 % in
+f_c, 3.89 % in the step and 0.36 % in supply current.
+
 The dr bench found the 1 % THD amplitude at 0.625 I0 at its worst points,
 fs and ss at -40 C and 3.6 V, and at 0.6875 to 0.75 I0 elsewhere, with
 8.25 nA of noise at most.
@@ -393,15 +424,170 @@ The first cut gave 1.165 MHz on the extracted netlist and 4.55 I0 with the
 input bias from ``lanexp characterise``. The layout is 21 942 um2. The rows
 still open, with their reasons, are in signoff/pending.
 
+Views
+-----
+
+The block is handed over with these views besides its netlist and GDS.
+
+==================================  ==============================================
+file                                contents
+==================================  ==============================================
+cells/log_lowpass/log_lowpass.sym   xschem symbol with the pins of the subcircuit
+                                    in its order, vdd, vss, ibias, inp, inn, out
+benches/ac.sch                      the circuit of benches/ac.sp drawn with the
+                                    symbol, the library's voltage and current
+                                    sources, and the options, parameters and
+                                    control block as code blocks
+lef/log_lowpass.lef                 abstract written by Magic
+cells/log_lowpass/log_lowpass.va    behavioural model in Verilog-A
+==================================  ==============================================
+
+Schematic views
+~~~~~~~~~~~~~~~
+
+The symbol is a subcircuit with ``spice_primitive=true``. Its netlist line
+names ``log_lowpass`` and xschem writes no subcircuit for it, because the
+bench includes the rendered netlist. Without the attribute xschem would
+write an empty ``log_lowpass`` subcircuit that hides the real one. The
+cells folder is the symbol library, so the schematic is netlisted from the
+top of the repository with
+
+    XSCHEM_USER_LIBRARY_PATH=$PWD/cells xschem -n -s -q -x --no_x -r \
+        --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc \
+        -o build/xschem -N ac.spice benches/ac.sch
+
+``tests/test_xschem.py`` netlists the schematic in this way and compares
+the netlist with benches/ac.sp. The comparison ignores the title line,
+comments, case, spacing and the order of the circuit lines, and keeps the
+order of the control block. A line that cannot be read fails the test, and
+so does a missing symbol, for which xschem exits with status 0. The test
+also holds the pins of the symbol, in netlist order, to the ports of the
+``.subckt`` line of the rendered netlist.
+
+LEF
+~~~
+
+The Magic run of ``make gds`` writes ``build/lef/log_lowpass.lef`` after
+the GDS with ``lef write -hide``, so every shape but the pins lies under
+obstructions. The generated layout script gives each port its class and
+use, power for vdd, ground for vss, output for out and input for the
+rest. The committed ``lef/log_lowpass.lef`` is named in the sign-off
+configuration, whose lef check holds it to the layout, and a
+``[[rebuilt]]`` entry holds it to the one just built.
+
+Verilog-A model
+~~~~~~~~~~~~~~~
+
+``cells/log_lowpass/log_lowpass.va`` is a behavioural model with the ports
+of the subcircuit. ``make model`` compiles it with OpenVAF into
+``build/osdi/log_lowpass.osdi``, which ngspice loads with ``pre_osdi``. The
+model is a current-mode low-pass with the cut-off of the first-order
+formula, a second pole for the delay of the loop, and the class-A limit of
+the output. Its equations are
+
+    I0 = (beta_reference / 2) (2 n_reference U_T ln(1 + exp((V(vdd, ibias) - v_reference) / (2 n_reference U_T))))^2
+
+    i_inp = i_input (exp((V(inp) - v_input) / (n_input U_T)) - exp(-v_input / (n_input U_T)))
+
+    delay de/dt = gain (i_inp - i_inn) + bias_ratio I0 - i_out - e
+
+    tau_loop di_out/dt = e,   i_out >= floor_ratio I0
+
+    tau = n U_T c c_scale / (k I0),   f_c = 1 / (2 pi tau) = k I0 / (2 pi n U_T c c_scale)
+
+    tau_loop = tau^2 (delay + sqrt(tau^2 + 2 delay^2)) / (tau^2 + delay^2)
+
+with i_inn as i_inp and U_T = kT/q at the simulation temperature. The
+transfer from the drive to i_out is 1 / (1 + s tau_loop (1 + s delay)),
+and tau_loop is the integrator time constant that puts its -3 dB point at
+f_c for any delay. A delay of zero gives the first-order lag with
+tau_loop = tau. The output sinks i_out tanh(V(out) / v_knee), and the
+supply draws supply_ratio I0 from vdd, the reference current included.
+The state does not wind up below the class-A limit. The error node falls
+to the drive less the limit there, so when the drive returns the output
+comes back about 30 ns later than from rest.
+
+=============  =========  ====================================================
+parameter      default    source
+=============  =========  ====================================================
+k              0.25       ``sizing.toml``, k = a/R
+n              2.13       I_D/g_m of M5, 55.1 mV in ``benches/review/slopes.sp``
+c              3.47 pF    MIM array of 4 x 20 x 21.4 um2 in ``paths.sp``
+c_scale        0.900      calibrated to the extracted f_c of 1.154 MHz, so
+                          that c c_scale = 3.12 pF is the effective capacitance
+gain           1          a (W6/W5)(I_5/I_MD)
+bias_ratio     1          I_B = I0 from PB into M8
+floor_ratio    0          class-A limit, the output cannot go below zero
+delay          43.5 ns    puts the 50 % crossing of the model's step on the
+                          extracted 148.1 ns at tt, 27 C and 3.3 V
+supply_ratio   3.8125     hand figure of the supply table
+v_input        0.7465 V   extracted V(inp) at i_input
+i_input        2.5 uA     the input bias, 0.5 I0
+n_input        2.06       extracted n U_T of 53.2 mV of M1 from 2.5 to 5 uA
+v_reference    0.995 V    square law fitted to the extracted V_SG of PR,
+beta_reference 127 uA/V2  1.1935 V at 2.5 uA and 1.2756 V at 5 uA
+n_reference    1.5        assumed, sets V(ibias) only below about 1 uA
+v_knee         0.1 V      loose fit to the extracted output current, 84 %
+                          of its full value at V(out) = 0.1 V
+=============  =========  ====================================================
+
+The extracted figures are at tt, 27 C and 3.3 V with I0 = 5 uA. The input
+and reference parameters only set the node voltages, since the benches
+force the currents.
+
+The delay stands for the level-shifter loop and the PM-PO mirror, through
+which the currents into X arrive late. The fitted 43.5 ns lies between the
+40.8 ns of the M4 path and the 44.1 ns of the PO path in the delay
+account. At 27 C it sets tau_loop to 1.28 tau, an integrating capacitance
+of 4.01 pF against the 4.63 pF of C_X at 20 MHz. The delay is held fixed
+over temperature while tau follows U_T, so the second-order response has
+a Q of 0.55 at -40 C, 0.50 at 27 C and 0.44 at 125 C.
+
+``benches/model.py`` runs the extracted netlist and the model under the
+sources of the ac bench, with an operating point, the ac sweep and a
+transient in one ngspice run each. The transient steps the inputs by
++0.1 I0 and -0.1 I0 at 100 ns with a 1 ns edge. The settling time is the
+time from the step until the output stays within 1 % of the step around
+its final value, the mean of the last twentieth of the 3 us record. The
+step error is the largest difference of the 10, 50 and 90 % crossings and
+of the settling time between the two views, over the extracted settling
+time. The gain is compared at 1 kHz, and the supply current at rest.
+
+The figures below come from ``signoff sim signoff/log_lowpass.toml model
+--corner tt --at temp=-40,27,125 --at vdd=3.0,3.3,3.6``, whose runs are in
+``build/signoff/log_lowpass.sim.model/spec``. It took 3 minutes on one
+core, about 20 s a point for the two views. Errors are in percent.
+
+=========  ======  =========  =========  ========  =======  ========  =======  ======
+temp, vdd  f_c     f_c        settling   settling  gain     f_c       step     supply
+           extr.   model      extr.      model     error    error     error    error
+=========  ======  =========  =========  ========  =======  ========  =======  ======
+-40, 3.0   1.521   1.486 MHz  430 ns     413 ns    0.14     2.35      3.89     0.27
+-40, 3.3   1.523   1.486 MHz  428 ns     413 ns    0.13     2.47      3.44     0.31
+-40, 3.6   1.524   1.486 MHz  426 ns     413 ns    0.11     2.55      3.15     0.36
+27, 3.0    1.152   1.154 MHz  588 ns     592 ns    0.15     0.14      0.68     0.17
+27, 3.3    1.154   1.154 MHz  586 ns     592 ns    0.14     0.03      0.99     0.21
+27, 3.6    1.155   1.154 MHz  584 ns     592 ns    0.12     0.06      1.26     0.25
+125, 3.0   0.836   0.870 MHz  835 ns     830 ns    0.21     4.00      1.98     0.03
+125, 3.3   0.837   0.870 MHz  833 ns     830 ns    0.22     3.89      1.98     0.07
+125, 3.6   0.838   0.870 MHz  831 ns     830 ns    0.24     3.81      1.98     0.10
+=========  ======  =========  =========  ========  =======  ========  =======  ======
+
+The limits are 5 % for the gain, f_c and supply and 10 % for the step,
+and the model holds all four at the nine points. At 27 C and 3.3 V the
+worst instant is the settling time, 5.8 ns late. At -40 C the model
+settles 13 to 17 ns early and reaches 90 % up to 13 ns late, and at
+125 C its 50 % crossing is 16.5 ns early. The f_c error grows to 4.0 %
+at 125 C because the extracted f_c falls faster with temperature than
+1/T.
+
 Planted faults
 --------------
 
 Each fault of ``signoff/log_lowpass.toml`` is a patch in ``tests/faults``
 that signoff applies to a copy of the project before the build named
-with it. The outcomes below come from ``signoff run
-signoff/log_lowpass.toml`` on six cores, on a copy of the sources of the
-commit that added the faults, whose faults check took 166 s, and for the
-last fault from an earlier ``--only faults`` run.
+with it. The outcomes below come from the faults check of the two-core CI
+run on a fresh clone of commit c01a2e9, which took 523 s.
 
 ====================  ===================================  ==========================  ==========================================
 fault                 patch                                build                       outcome
@@ -414,9 +600,8 @@ expander_missized     M6 with 12 fingers, not 10           ``make netlist gds SI
 bias_mirror_doubled   PR with 4 fingers, not 8             ``make netlist gds SIZE=0`` supply fails, 6.360 to 6.380 I0
 ====================  ===================================  ==========================  ==========================================
 
-Every row fails at all 30 points. ``bias_mirror_doubled`` is planted only
-with ``--release``. In its copy the supply row runs the tune bench at the
-30 points one after another, which took 17 minutes, and the two-core CI
-has no room for it. ``tests/test_faults.py`` applies the same patch to a
-copy of the sizing and runs the tune bench on the schematic at tt, 27 C,
-3.3 V in its place.
+Every row fails at all 30 points. In the copy of ``bias_mirror_doubled``
+the supply row runs the tune bench at its 30 points one after another.
+That took 17 minutes while each run solved every operating point by gmin
+stepping, and 6 minutes in the CI run above with the nodeset of the tune
+bench.

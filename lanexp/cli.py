@@ -59,7 +59,7 @@ def command_layout(arguments):
     plan = layout.plan(sizing, netlist_path, arguments.block)
     for warning in plan.warnings:
         print(f"lanexp: warning: {warning}", file=sys.stderr)
-    text = layout.tcl(plan, header, f"build/gds/{arguments.block}.gds")
+    text = layout.tcl(plan, header, f"build/gds/{arguments.block}.gds", f"build/lef/{arguments.block}.lef")
     output = arguments.output or paths["layout"]
     netlist.write(output, text)
     print(f"wrote {_relative(output, arguments.root)}")

@@ -944,7 +944,11 @@ def _microns(value):
     return f"{value / 1000:.3f}"
 
 
-def tcl(layout, header, gds_path):
+# LEF class and use of a port, where it is not a signal input
+PORT_KINDS = {"vdd": ("inout", "power"), "vss": ("inout", "ground"), "out": ("output", "signal")}
+
+
+def tcl(layout, header, gds_path, lef_path):
     lines = [header,
              "drc off",
              f"load {layout.cell} -silent",
@@ -959,10 +963,12 @@ def tcl(layout, header, gds_path):
              "    label $name c metal3",
              "}",
              "",
-             "proc pin {name index left bottom right top} {",
+             "proc pin {name index class use left bottom right top} {",
              "    box values ${left}um ${bottom}um ${right}um ${top}um",
              "    label $name c metal3",
              "    port make $index",
+             "    port class $class",
+             "    port use $use",
              "}"]
     for note in layout.warnings:
         lines += ["", f"# {note}"]
@@ -974,20 +980,21 @@ def tcl(layout, header, gds_path):
                          f"{_microns(rect.right)} {_microns(rect.top)}")
     lines += ["", "# ports"]
     for index, (net, x, low, high) in enumerate(layout.pins, start=1):
-        lines.append(f"pin {net} {index} {_microns(x - LINE // 2)} {_microns(low)} "
+        kind, use = PORT_KINDS.get(net, ("input", "signal"))
+        lines.append(f"pin {net} {index} {kind} {use} {_microns(x - LINE // 2)} {_microns(low)} "
                      f"{_microns(x + LINE // 2)} {_microns(high)}")
     if layout.probes:
         lines += ["", "# labels of inner nets that the benches probe"]
     for net, x, low, high in layout.probes:
         lines.append(f"probe {net} {_microns(x - LINE // 2)} {_microns(low)} {_microns(x + LINE // 2)} {_microns(high)}")
-    gds_folder = str(Path(gds_path).parent)
     lines += ["",
-              f"file mkdir {gds_folder}",
+              f"file mkdir {Path(gds_path).parent}",
               f"gds write {gds_path}",
+              "",
+              "# abstract with every shape but the pins hidden under obstructions",
+              f"file mkdir {Path(lef_path).parent}",
+              f"lef write {lef_path} -hide",
               "quit -noprompt",
               ""]
     return "\n".join(lines)
 
-
-def render(sizing, header, netlist_path, cell="log_lowpass"):
-    return tcl(plan(sizing, netlist_path, cell), header, f"build/gds/{cell}.gds")

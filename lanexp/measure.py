@@ -76,17 +76,10 @@ class RunAborted(Exception):
     """A simulation run that stopped before giving its THD."""
 
 
-def coherent_thd(times, values, frequency, start, stop, points=1024, harmonics=range(2, 10)):
-    """THD in percent of the fundamental over a window holding a whole number of cycles.
-
-    The record is resampled linearly onto points uniform samples over [start, stop),
-    with no window function, and each harmonic h is read from bin h times the cycle count.
-    """
+def record(times, values):
+    """Times and values as arrays, failing unless they are finite, as long as each other and the times rise."""
     times = numpy.asarray(times, dtype=float)
     values = numpy.asarray(values, dtype=float)
-    harmonics = tuple(harmonics)
-
-    # record
     if times.ndim != 1 or times.shape != values.shape:
         raise MeasureError("times and values must be two lists of the same length")
     if len(times) < 2:
@@ -95,6 +88,17 @@ def coherent_thd(times, values, frequency, start, stop, points=1024, harmonics=r
         raise MeasureError("the record holds values that are not finite")
     if numpy.any(numpy.diff(times) <= 0):
         raise MeasureError("the record's times do not increase strictly")
+    return times, values
+
+
+def coherent_thd(times, values, frequency, start, stop, points=1024, harmonics=range(2, 10)):
+    """THD in percent of the fundamental over a window holding a whole number of cycles.
+
+    The record is resampled linearly onto points uniform samples over [start, stop),
+    with no window function, and each harmonic h is read from bin h times the cycle count.
+    """
+    times, values = record(times, values)
+    harmonics = tuple(harmonics)
 
     # window
     for label, number in (("frequency", frequency), ("start", start), ("stop", stop)):

@@ -12,10 +12,12 @@ proc probe {name left bottom right top} {
     label $name c metal3
 }
 
-proc pin {name index left bottom right top} {
+proc pin {name index class use left bottom right top} {
     box values ${left}um ${bottom}um ${right}um ${top}um
     label $name c metal3
     port make $index
+    port class $class
+    port use $use
 }
 
 # nfet row 1: expander
@@ -5313,16 +5315,20 @@ rect m3 0.840 0.000 1.240 88.400
 rect m3 0.040 25.640 0.440 143.840
 
 # ports
-pin vdd 1 1.640 152.865 2.040 153.265
-pin vss 2 0.840 0.000 1.240 0.400
-pin ibias 3 13.640 152.865 14.040 153.265
-pin inp 4 12.040 0.000 12.440 0.400
-pin inn 5 12.840 0.000 13.240 0.400
-pin out 6 9.640 0.000 10.040 0.400
+pin vdd 1 inout power 1.640 152.865 2.040 153.265
+pin vss 2 inout ground 0.840 0.000 1.240 0.400
+pin ibias 3 input signal 13.640 152.865 14.040 153.265
+pin inp 4 input signal 12.040 0.000 12.440 0.400
+pin inn 5 input signal 12.840 0.000 13.240 0.400
+pin out 6 output signal 9.640 0.000 10.040 0.400
 
 # labels of inner nets that the benches probe
 probe x 0.040 143.440 0.440 143.840
 
 file mkdir build/gds
 gds write build/gds/log_lowpass.gds
+
+# abstract with every shape but the pins hidden under obstructions
+file mkdir build/lef
+lef write build/lef/log_lowpass.lef -hide
 quit -noprompt

@@ -28,7 +28,7 @@ def build_gds(folder):
         pytest.fail("magic or PDK_ROOT is missing, so no layout can be built")
     plan = layout.plan(sizing.load(CELL / "sizing.toml"), CELL / "log_lowpass.spice")
     script = folder / "log_lowpass.tcl"
-    script.write_text(layout.tcl(plan, "# test layout", "log_lowpass.gds"))
+    script.write_text(layout.tcl(plan, "# test layout", "log_lowpass.gds", "log_lowpass.lef"))
     rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
     subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)], cwd=folder,
                    stdin=subprocess.DEVNULL, capture_output=True, timeout=300, check=True)

@@ -18,6 +18,9 @@ Two commands set everything up.
 
 `.ci/run` installs what the tests use and calls `make test`. `make crossings`
 runs the corner crossings of doc/crossings.rst, which CI does not run.
+`make datasheet` writes the table of doc/log_lowpass_datasheet.rst from the last
+whole `signoff run` and its plots from `signoff sim` at tt, 27 C and 3.3 V. CI
+does not run it either.
 
 ## Tools
 
@@ -27,8 +30,10 @@ The project needs these tools on the machine. Python packages are installed by
 | tool | use |
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, RC extraction and the benches on the extracted netlist |
-| Magic 8.3 | draws the layout from the generated Tcl |
+| Magic 8.3 | draws the layout from the generated Tcl and writes its LEF |
+| xschem 3.4 | the symbol of `log_lowpass` and the schematic of the ac bench, netlisted by `tests/test_xschem.py` |
 | ngspice 45 | the benches and `lanexp characterise` |
+| OpenVAF | compiles the Verilog-A view with `make model` |
 | KLayout's Python (`$PYTHON_EXE`) | the guard-ring rule |
 | sky130A under `$PDK_ROOT` | models, Magic technology and the sign-off decks |
 | Python 3.11 | the `lanexp` package |
@@ -42,13 +47,14 @@ signoff/pending, a row each with its reason.
 | path | contents |
 |---|---|
 | `lanexp/` | the sizing tool: sizing file reader, netlist renderer, layout generator, ngspice runner, device tables (`lanexp devices`), the equations of the power analysis (`lanexp equations`, doc/equations.rst), the optimiser (`lanexp size`) and its check (`lanexp verify`), both in doc/optimiser.rst |
-| `cells/log_lowpass/` | the Jinja2 template, the sizing, the rendered netlist and the generated device tables |
+| `cells/log_lowpass/` | the Jinja2 template, the sizing, the rendered netlist, the generated device tables, the xschem symbol and the Verilog-A model |
 | `layout/` | the generated Magic Tcl |
+| `lef/` | the LEF of each block, written by Magic with `make gds` and held to the build by signoff |
 | `benches/` | the sign-off benches, and `review/` for the runs of the review table |
 | `rules/` | the project's own layout rules, run with KLayout's Python |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes and the review table |
-| `scripts/` | the optimiser's benchmark and the plot of its evaluations, run by hand |
+| `scripts/` | the optimiser's benchmark, the plot of its evaluations and the datasheet, run by hand |
 | `tests/` | unit tests, own cases in `cases/`, planted faults in `faults/` |
 
 Generated files carry the command that made them in their first line and are
