@@ -408,8 +408,8 @@ c_eff_ratio         0.653       fs, -40 C, 3.6 V              missed
 fc_model_ratio      1.103       fs, -40 C, 3.0 V              missed
 ==================  ==========  ============================  ========
 
-The rows added with the views were met in the six-core run that made the
-table of doc/log_lowpass_datasheet.rst. trnoise_match was 0.463 %, and
+The rows added with the views were met in a six-core run on the sources
+of commit 1b36c9b and again in its CI run. trnoise_match was 0.463 %, and
 the worst errors of the Verilog-A model were 0.24 % in gain, 4.00 % in
 f_c, 3.89 % in the step and 0.36 % in supply current.
 
@@ -527,8 +527,9 @@ n_input        2.06       extracted n U_T of 53.2 mV of M1 from 2.5 to 5 uA
 v_reference    0.995 V    square law fitted to the extracted V_SG of PR,
 beta_reference 127 uA/V2  1.1935 V at 2.5 uA and 1.2756 V at 5 uA
 n_reference    1.5        assumed, sets V(ibias) only below about 1 uA
-v_knee         0.1 V      loose fit to the extracted output current, 84 %
-                          of its full value at V(out) = 0.1 V
+v_knee         0.1 V      loose fit to the extracted output current, which
+                          is 84 % of its full value at V(out) = 0.1 V, where
+                          the model gives 76 %
 =============  =========  ====================================================
 
 The extracted figures are at tt, 27 C and 3.3 V with I0 = 5 uA. The input

@@ -39,8 +39,8 @@ temperature            -40 to 125 C
 process                tt, ss, ff, sf and fs, passives nominal
 bias current I0        0.5 to 5 uA
 input bias I_CM        0.5 I0 into each input, from a source at vdd
-input voltage          diode voltage of the input compressors, 0.65 to
-                       0.95 V over corners
+input voltage          diode voltage of the input compressors, 0.52 V
+                       (sf, 125 C) to 0.92 V (fs, -40 C) at I0 = 5 uA
 output bias            I0, from a source held at vdd/2
 =====================  ===============================================
 
@@ -61,8 +61,9 @@ Typical is the value at tt and 27 C. The binding rows are not run at
 3.3 V, so their typical is taken at 3.0 V, the lower of the two supplies.
 The note under each row names the point of its typical. Rows marked
 missed stand in signoff/pending with their reasons. The table in this
-revision comes from ``signoff run signoff/log_lowpass.toml -j 6`` on six
-cores, on the sources of the commit that added the datasheet.
+revision comes from the sign-off run of the two-core CI run on a fresh
+clone of commit 1b36c9b. The input voltages above are those of the
+operating points of its tune bench.
 
 .. include:: datasheet/spec_table.rst
 

@@ -21,6 +21,9 @@ OUTPUT = ROOT / "doc" / "datasheet"
 SIM = ["signoff", "sim", "signoff/datasheet.toml", "response", "tune", "thd", "dr", "--corner", "tt",
        "--at", "temp=27", "--at", "vdd=3.3", "-j", "2"]
 NUMBER = r"[-+]?\d+(?:\.\d*)?"
+MONTE_CARLO = re.compile(r", 3sigma of \d+ samples$")
+# the where of a row with one point and no corner sweep, such as the area
+SINGLE = re.compile(r"^(?:tt|the bounding box of \S+)$")
 POINT = re.compile(rf"^(\S+) temp=({NUMBER})(?: vdd=({NUMBER}))?(?:, 3sigma of (\d+) samples)?$")
 BIAS = re.compile(r"^set bias = \(([^)]*)\)", re.MULTILINE)
 HARMONICS = 10
@@ -59,7 +62,12 @@ def read_values(path):
         # the datasheet claims the extracted netlist for every figure
         if netlist != "layout":
             raise DatasheetError(f"{path}: line {number} comes from the {netlist} netlist, not the layout")
-        values.setdefault(record["row"], []).append((where, value))
+        # a Monte Carlo row holds its two bounds at one point, any other row one value
+        points = values.setdefault(record["row"], [])
+        repeats = sum(place == where for place, _ in points)
+        if repeats >= (2 if MONTE_CARLO.search(where) else 1):
+            raise DatasheetError(f"{path}: line {number} repeats the point {where!r} of row {record['row']}")
+        points.append((where, value))
     return values
 
 
@@ -90,11 +98,16 @@ def typical(points):
         vdd = float(found[3]) if found[3] else 3.3
         return (found[1] != "tt", abs(float(found[2]) - 27), abs(vdd - 3.3), vdd)
 
+    for place, _ in points:
+        if not POINT.match(place) and not (len(points) == 1 and SINGLE.match(place)):
+            raise DatasheetError(f"the point {place!r} cannot be read")
     where = min((where for where, _ in points), key=key)
     chosen = [value for place, value in points if place == where]
     found = POINT.match(where)
     if not found:
         return chosen[0], where
+    if found[4] and len(chosen) != 2:
+        raise DatasheetError(f"the point {where!r} holds {len(chosen)} values, not the two bounds")
     label = f"{found[1]}, {float(found[2]):g} C" + (f", {float(found[3]):.1f} V" if found[3] else "")
     if found[4]:
         return sum(chosen) / len(chosen), f"is the mean of {found[4]} samples at {label}"

@@ -139,3 +139,28 @@ def test_row_unknown_to_the_configuration_fails(tmp_path):
     values = VALUES + "fc_at_1u,tt temp=27 vdd=3.0,230000.0,Hz,layout\n"
     with pytest.raises(datasheet.DatasheetError, match="fc_at_1u"):
         cells(run_folder(tmp_path, values))
+
+
+def test_repeated_point_fails(tmp_path):
+    folder = run_folder(tmp_path, VALUES + "fc_at_5u,tt temp=27 vdd=3.0,900000.0,Hz,layout\n")
+    with pytest.raises(datasheet.DatasheetError, match="repeats the point"):
+        cells(folder)
+
+
+def test_third_monte_carlo_bound_fails(tmp_path):
+    folder = run_folder(tmp_path, VALUES + 'gain_monte_carlo,"tt temp=27, 3sigma of 40 samples",0.5,dB,layout\n')
+    with pytest.raises(datasheet.DatasheetError, match="repeats the point"):
+        cells(folder)
+
+
+def test_monte_carlo_with_one_bound_fails(tmp_path):
+    lines = VALUES.splitlines(keepends=True)
+    folder = run_folder(tmp_path, "".join(line for line in lines if not line.endswith(",1.9,dB,layout\n")))
+    with pytest.raises(datasheet.DatasheetError, match="not the two bounds"):
+        cells(folder)
+
+
+def test_garbled_point_fails(tmp_path):
+    folder = run_folder(tmp_path, VALUES.replace("sf temp=125 vdd=3.0", "sf temp=125 vdd=3.0 garbled"))
+    with pytest.raises(datasheet.DatasheetError, match="cannot be read"):
+        cells(folder)

@@ -74,7 +74,8 @@ def normalised(text):
     circuit, control = [], None
     in_control = ended = False
     for line in joined:
-        line = re.split(r"\s\$|;", line)[0].lower()
+        # in the control block a $ names a variable, not a comment
+        line = (line if in_control else re.split(r"\s\$|;", line)[0]).lower()
         line = re.sub(r"\s*=\s*", "=", " ".join(line.split()))
         if not line or line.startswith("*"):
             continue
@@ -248,11 +249,18 @@ meas ac fc_hz when drop = 0 fall=1
     ("meas ac fc_hz when drop=0 fall=1\n", ""),
     ("ac dec 50 1k 10meg\nmeas", "meas ac gain_db find vdb(gain) at=1k\nac dec 50 1k 10meg\nmeas"),
     (".param i0 = 5u", ".param i0 = 5u\n.options klu"),
+    ("ac dec 50 1k 10meg\n", "ac dec 50 1k 10meg\nlet slope = fc_hz / $value\n"),
 ])
 def test_changed_deck_differs(old, new):
     assert old in DECK
     assert differences(DECK, DECK.replace(old, new))
     assert differences(DECK.replace(old, new), DECK)
+
+
+def test_control_variables_are_compared():
+    first = DECK.replace("ac dec 50 1k 10meg\n", "ac dec 50 1k 10meg\nlet slope = fc_hz / $value\n")
+    second = DECK.replace("ac dec 50 1k 10meg\n", "ac dec 50 1k 10meg\nlet slope = fc_hz / $other * 2\n")
+    assert differences(first, second)
 
 
 @pytest.mark.parametrize("text", [

@@ -35,7 +35,7 @@ module log_lowpass(vdd, vss, ibias, inp, inn, out);
     // assumed weak-inversion slope of PR, which sets V(ibias) only below about 1 uA
     parameter real n_reference = 1.5 from (0:inf);
 
-    // output cascode, a loose fit to the extracted i_out, 84 % of full at 0.1 V
+    // output cascode, a loose fit: the extracted i_out is 84 % of full at 0.1 V, the model 76 %
     parameter real v_knee = 0.1 from (0:inf);
 
     real ut, i0, overdrive, i_plus, i_minus, drive, tau, tau_loop, lowest, excess, i_out;
