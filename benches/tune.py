@@ -2,12 +2,10 @@ import os
 import sys
 from pathlib import Path
 
-from lanexp import spice
+from lanexp import bench, spice
 
 DECK = Path(__file__).with_name("tune.sp")
 FIGURES = ("prop_err_pct", "supply_ratio_max", "supply_with_inputs_ratio_max")
-HELD = {"vdd", "vdrive", "out"}
-NODESET = "nodeset.spice"
 # a guard against a hung ngspice only; a run takes seconds
 RUN_LIMIT_SECONDS = 600
 
@@ -41,13 +39,13 @@ def main():
     # Each operating point of the extracted netlist takes seconds of gmin
     # stepping, so it is solved once at the deck's own I0 and handed to the
     # sweep as a nodeset, from which every bias converges in a fraction of one.
-    nodeset_path = (folder / NODESET).resolve()
+    nodeset_path = (folder / bench.NODESET).resolve()
     try:
         first, sweep = decks(DECK.read_text(), Path(header).resolve(), Path(netlist).resolve(), nodeset_path)
         spice.run_deck(first, folder / "operating_point", (), seconds=RUN_LIMIT_SECONDS,
                        name="tune operating point")
         written = (folder / "operating_point" / "operating_point.txt").read_text()
-        nodeset_path.write_text(spice.nodeset(written, HELD))
+        nodeset_path.write_text(spice.nodeset(written, bench.HELD))
         figures = spice.run_deck(sweep, folder / "sweep", FIGURES, seconds=RUN_LIMIT_SECONDS, name="tune sweep")
     except (OSError, spice.SpiceError) as error:
         print(f"tune.py: {error}", file=sys.stderr)
