@@ -592,27 +592,29 @@ netlist over the five transistor corners, -40, 27 and 125 C, and 3.0 and
 other work. doc/design_review.rst gives the time of each bench under R8
 for release step R1.1b.
 
-==================  ==========  ============================  ========
-row                 worst       where                         status
-==================  ==========  ============================  ========
-fc_at_5u, lowest    0.843 MHz   sf, 125 C, 3.0 V              met
-fc_at_5u, highest   1.540 MHz   ss, -40 C, 3.6 V              met
-fc_tracking         12.63 %     sf, 125 C, 3.0 V              met
-gain                0.201 dB    fs, 125 C, 3.6 V              met
-gain_monte_carlo    +0.992 dB   tt, -40 C, mean + 3 sigma     met
-gain_mc, 0.5 uA     -0.947 dB   tt, -40 C, mean - 3 sigma     met
-thd                 0.961 %     ff, -40 C, 3.6 V              met
-dynamic_range       47.39 dB    fs, -40 C, 3.6 V              met
-supply              3.846 I0    sf, -40 C, 3.6 V              met
-supply with inputs  4.846 I0    sf, -40 C, 3.6 V              met
-fc_at_2v0           0.835 MHz   sf, 125 C                     met
-thd_at_2v0          0.913 %     ff, -40 C                     met
-area                38 881 um2  bounding box                  met
-c_eff_ratio         0.536       fs, -40 C, 3.6 V              missed
-fc_model_ratio      1.110       sf, -40 C, 3.0 V              missed
-c_x_flatness        2.075 %     ff, -40 C, 3.6 V              missed
-model_step          27.5 %      tt, 125 C, 3.6 V              missed
-==================  ==========  ============================  ========
+==================  ==========  ==============================  ========
+row                 worst       where                           status
+==================  ==========  ==============================  ========
+fc_at_5u, lowest    0.843 MHz   sf, 125 C, 3.0 V                met
+fc_at_5u, highest   1.540 MHz   ss, -40 C, 3.6 V                met
+fc_tracking         12.63 %     sf, 125 C, 3.0 V                met
+gain                0.201 dB    fs, 125 C, 3.6 V                met
+gain_monte_carlo    +0.992 dB   tt, -40 C, mean + 3 sigma       met
+gain_mc, 0.5 uA     -1.208 dB   tt, -40 C, mean - 3 sigma,      missed
+                                extracted, seeds 7301 to 7340
+                                (CI's draw -0.947 dB)
+thd                 0.961 %     ff, -40 C, 3.6 V                met
+dynamic_range       47.39 dB    fs, -40 C, 3.6 V                met
+supply              3.846 I0    sf, -40 C, 3.6 V                met
+supply with inputs  4.846 I0    sf, -40 C, 3.6 V                met
+fc_at_2v0           0.835 MHz   sf, 125 C                       met
+thd_at_2v0          0.913 %     ff, -40 C                       met
+area                38 881 um2  bounding box                    met
+c_eff_ratio         0.536       fs, -40 C, 3.6 V                missed
+fc_model_ratio      1.110       sf, -40 C, 3.0 V                missed
+c_x_flatness        2.075 %     ff, -40 C, 3.6 V                missed
+model_step          27.5 %      tt, 125 C, 3.6 V                missed
+==================  ==========  ==============================  ========
 
 The gain Monte Carlo at -40 C has its mean at +0.211 dB and a sigma of
 0.260 dB, so its upper 3 sigma point keeps 0.008 dB of the row. The mean

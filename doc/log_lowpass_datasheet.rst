@@ -39,17 +39,20 @@ temperature            -40 to 125 C
 process                tt, ss, ff, sf and fs, passives nominal
 bias current I0        0.5 to 5 uA
 input bias I_CM        0.5 I0 into each input, from a source at vdd
-input voltage          diode voltage of the input compressors, 0.52 V
-                       (sf, 125 C) to 0.92 V (fs, -40 C) at I0 = 5 uA
+input voltage          diode voltage of the input compressors, 0.48 V
+                       (sf, 125 C) to 0.89 V (fs, -40 C) at I0 = 5 uA
 output bias            I0, from a source held at vdd/2
+input sources          current sources; the rows are measured with no
+                       capacitance on inp and inn, and capacitance there
+                       lowers f_c
 =====================  ===============================================
 
 The benches run at I0 = 5 uA, except the tune bench of fc_tracking and
 the supply rows, which sweeps I0 over 0.5, 1, 2 and 5 uA. The supply
-current counts the vdd pin and the I0 reference. The input and output bias currents belong to
-the neighbouring stages and are counted only in supply_with_inputs. The
-passive corners are used only by the rows fc_passives_high_hot and
-fc_passives_low_cold.
+current counts the vdd pin and the I0 reference. The input bias is added
+only in supply_with_inputs. The output's rest current of I0 is drawn from
+the load and is counted in no row. The passive corners are used only by
+the rows fc_passives_high_hot and fc_passives_low_cold.
 
 Specification
 -------------
@@ -61,9 +64,9 @@ Typical is the value at tt and 27 C. The binding rows are not run at
 3.3 V, so their typical is taken at 3.0 V, the lower of the two supplies.
 The note under each row names the point of its typical. Rows marked
 missed stand in signoff/pending with their reasons. The table in this
-revision comes from the sign-off run of the two-core CI run on a fresh
-clone of commit 1b36c9b. The input voltages above are those of the
-operating points of its tune bench.
+revision comes from the sign-off run of the CI run on a fresh clone of
+commit d6bc2df, which holds the sizing of release step R1.7. The input
+voltages above are those of the operating points of its tune bench.
 
 .. include:: datasheet/spec_table.rst
 
@@ -80,24 +83,26 @@ bench, ``benches/datasheet/response.sp``, an ac sweep from 100 Hz to
 
 .. figure:: datasheet/response.png
 
-   Current gain i_out / (i_inp - i_inn) and its phase.
+   Current gain i_out / (i_inp - i_inn) and its phase. The plot shows
+   release step R1.1b.
 
 .. figure:: datasheet/tuning.png
 
    Cut-off frequency and supply current over I0, from the sweep of the
    tune bench. The dashed line is proportional to I0 through the point at
-   5 uA.
+   5 uA. The plot shows release step R1.1b.
 
 .. figure:: datasheet/thd_spectrum.png
 
    Harmonics of the output at a differential input of 0.5 I0 peak and
    f_c/10, read from the thd bench's transient by the coherent FFT of
-   ``benches/thd.py``. Harmonics 2 to 9 make the THD.
+   ``benches/thd.py``. Harmonics 2 to 9 make the THD. The plot shows
+   release step R1.1b.
 
 .. figure:: datasheet/noise.png
 
    Output noise density of the dr bench. The dynamic_range row integrates
-   it from 10 Hz to 1.5 f_c.
+   it from 10 Hz to 1.5 f_c. The plot shows release step R1.1b.
 
 Building the datasheet
 ----------------------
