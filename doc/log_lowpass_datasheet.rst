@@ -63,10 +63,13 @@ Min and max are the least and greatest value over the points of the row.
 Typical is the value at tt and 27 C. The binding rows are not run at
 3.3 V, so their typical is taken at 3.0 V, the lower of the two supplies.
 The note under each row names the point of its typical. Rows marked
-missed stand in signoff/pending with their reasons. The table in this
-revision comes from the sign-off run of the CI run on a fresh clone of
-commit d6bc2df, which holds the sizing of release step R1.7. The input
-voltages above are those of the operating points of its tune bench.
+missed stand in signoff/pending with their reasons. Row
+gain_monte_carlo_low is met on the sign-off draw alone. On seeds 7301 to
+7340 it is missed at -1.208 dB (extracted) and stands in signoff/pending.
+The table in this revision comes from the sign-off run of the CI run on a
+fresh clone of commit d6bc2df, which holds the sizing of release step
+R1.7. The input voltages above are those of the operating points of its
+tune bench.
 
 .. include:: datasheet/spec_table.rst
 
